@@ -1,0 +1,66 @@
+orpine_sigma whole circuit from power-down release, DC input
+.include $ROOT/spice/wake_seq.spice
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/fir_dac.spice
+.include $ROOT/spice/orpine_sigma.spice
+
+.param vin=0.5
+.param period=325.52n
+.param tpd=1u
+.param tstop={tpd + 20u + 292*period}
+
+* supplies
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+
+* input through 1 kohm a side, 1.5 V common mode
+VINP SRCP 0 {1.5 + vin/2}
+VINN SRCN 0 {1.5 - vin/2}
+RSP SRCP INP 1k
+RSN SRCN INN 1k
+
+* references through 100 ohm
+VREFP REFP_SRC 0 2.0
+VREFN REFN_SRC 0 1.0
+RRP REFP_SRC VREFP 100
+RRN REFN_SRC VREFN 100
+
+* clock and power-down from the bench, 1 ns edges through 50 ohm
+VCLK CLK_SRC 0 pulse(0 {dvdd} 0 1n 1n {period/2 - 1n} {period})
+RCLK CLK_SRC CLK 50
+VPD PD_SRC 0 pwl(0 {dvdd} {tpd} {dvdd} {tpd + 1n} 0)
+RPD PD_SRC PD 50
+
+* outputs loaded as by the next block
+CBS BS 0 50f
+CRDY READY 0 50f
+
+XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
+
+.csparam vin_fs={vin}
+.csparam period_s={period}
+.csparam tpd_s={tpd}
+.csparam tstop_s={tstop}
+.csparam dvdd_v={dvdd}
+
+.control
+set num_threads=1
+save v(bs) v(ready) v(clk) i(vavdd) i(vdvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.qp) v(xdut.qn)
+tran 0.5n $&tstop_s 0 2n
+let iavdd = -i(vavdd)
+let idvdd = -i(vdvdd)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let q = v(xdut.qp) - v(xdut.qn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata mod.dat v(bs) v(ready) v(clk) iavdd idvdd x1 q
+let period_ns = period_s * 1e9
+let t_pd_us = tpd_s * 1e6
+echo "vin = $&vin_fs" > mod.par
+echo "period_ns = $&period_ns" >> mod.par
+echo "t_pd_us = $&t_pd_us" >> mod.par
+echo "dvdd = $&dvdd_v" >> mod.par
+.endc
+.end

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the requirements and
+the plan. They worked concrete cases by hand and with small behavioural loop scripts, and no
+transistor simulation was run for the review. The plan already carries every fix below. A
+second reading of the plan and the specification added the cases R1 to R4, again without
+simulation; each was then checked against the circuit as built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - DR1
+     - serious
+     - PD released at the start of a 1 ms AVDD ramp raises READY at 11 us with AVDD near 40 mV, so
+       the next 256 bits come from an unpowered modulator. With PD tied low at power-up nothing
+       resets the sequencer, and with DVDD absent a cross-coupled PD shifter keeps a random state.
+     - A bias-good flag from the beta multiplier gates the sequencer's count. The PD shifter reads
+       power-down while DVDD is absent.
+     - ``bias_start`` at ``ramp_us`` = 1 and 1000, which prints how long READY follows a settled
+       Iref (``ready_lag_ramp_us``, ``ready_lag_wake_us``); rows ``wake_time`` and ``wake_mean``
+   * - DR2
+     - serious
+     - With PD = 1 at ff_hot and 3.6 V, a start-up circuit that conducts whenever the reference is
+       off draws about 10 uA for the whole power-down.
+     - PD also cuts the start-up's sense and injection path.
+     - row ``pd_current``; row ``bias_start_wake`` shows that start-up still fires after release
+   * - DR3
+     - minor
+     - Nine sequencer flip-flops clocked in reset draw about 0.75 uA of DVDD at the fast corner.
+     - Only the two synchroniser flip-flops see the free clock. The counter sits behind a clock
+       gate.
+     - row ``pd_current``, with ``mod_pd`` printing AVDD and DVDD currents apart (the sequencer's
+       own DVDD current waits for its routed netlist, see R4)
+   * - DR4
+     - minor
+     - Reset-phase bits held at one sign by the comparator's offset overload both OTAs after READY,
+       and the 256-bit mean reaches 1.56 % FS of a 2 % row.
+     - The delay line is reset to (+1, -1, +1, -1) during power-down and reset.
+     - row ``wake_mean``; the overload run (+-1.2 FS for 64 cycles, then +0.5 FS) is not built yet
+       and is listed in ``signoff/pending``
+   * - DR5
+     - minor
+     - A power-down bench that starts with PD high leaves the flip-flop latches at whatever the
+       operating point finds, and a balanced latch at 3.6 V draws tens of uA.
+     - PD asserts the flip-flop set and reset through the sequencer's release and holds CK and
+       CKD low.
+     - row ``pd_current``, taken from a transient after the logic has settled
+   * - DR6
+     - serious
+     - OTA1 with 2.5 mS per side into R2 in parallel with a 2 Mohm CMFB divider cannot exceed
+       64.4 dB, and the divider's capacitance puts a 0.4 MHz pole in the CM loop.
+     - R2 near 1.3 Mohm, CMFB divider of at least 10 Mohm bypassed by at least 0.5 pF, gm 3 mS
+       per side, gain budgeted as gm (Rout || R_load).
+     - rows ``ota1_gain`` and ``ota1_cm_pm`` from ``int1_loop`` with every integrator load
+   * - DR7
+     - serious
+     - Finite DC gain makes each integrator leak, and with the other effects at their allowances
+       the loop impulse error reaches 1.4 to 1.6 %.
+     - The derivation in ``orpine.coefficients`` takes the loaded gain and bandwidth that the
+       block benches measure.
+     - row ``loop_impulse``
+   * - DR8
+     - serious
+     - rppd body capacitance makes an 800 kohm tap a 20 ns delay line and plain compensation
+       resistors of 2 to 15 Mohm delays of 0.3 to 5 T. A single kit instance hides this.
+     - R_in 125 kohm with 500 kohm taps, bridged-T compensation with 500 kohm arms, every element
+       above 200 kohm drawn as 8 segments, the remaining delays in the derivation.
+     - row ``loop_impulse`` on the segmented schematic; the model's SNDR row is pending
+   * - DR9
+     - serious
+     - With k1 = 0.81 and C_ff/C2 = 1, q peaks at 1.13 V differential at tt and about 1.5 V at
+       ff_hot, past the telescopic stack's swing.
+     - k1 = 0.6 (C1 4.3 pF) and C_ff/C2 = 0.75.
+     - ``int1_loop`` and ``int2_loop`` print ``swing_vpk`` at each corner and ``mod`` prints the
+       peaks of x1 and q
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - R1
+     - serious
+     - With PD as the sequencer's only reset, a power-up with PD held low leaves the counter,
+       release and READY in random states, so READY can be high before the bias exists, and a
+       collapse of AVDD during conversion never clears it.
+     - The counter, release and READY are cleared asynchronously while PD is high or bias-good is
+       low, and that reset is released through the synchroniser.
+     - ``bias_start`` powers up with PD low and DVDD present and prints ``ready_lag_ramp_us``;
+       the sequencer's own reset test from an unknown state is pending with its bench
+   * - R2
+     - serious
+     - A single hv-input inverter turns an AVDD that is off into a bias-good of 1, so with DVDD up
+       and AVDD off the sequencer counts and raises READY with no analogue supply.
+     - Bias-good is active high on the AVDD side, and ``lvl_dn`` follows the hv-input inverter with
+       a second DVDD inverter, so it reads 0 while AVDD is off.
+     - ``bias_start`` ramps AVDD from zero with DVDD present and PD low
+   * - R3
+     - serious
+     - In power-down the delay line's reset pattern keeps the FIR and compensation taps connected
+       between VREFP and VREFN, which alone draws about 4 uA against a 2 uA row. Tying the OTA
+       input gates to a rail would add the input resistors' current.
+     - Every tap switch opens in power-down, and the OTA inputs are left free.
+     - row ``pd_current``: ``mod_pd`` adds the reference and input pin currents to AVDD and DVDD
+   * - R4
+     - minor
+     - The sequencer runs in d_cosim, which has no supply pins, so its clock buffers, synchroniser
+       and leakage add nothing to the power-down current.
+     - Not built yet: ``mod_pd`` must run the routed sequencer on the kit's standard-cell
+       transistors with CLK toggling.
+     - listed in ``signoff/pending`` until the sequencer flow exists

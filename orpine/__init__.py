@@ -1,0 +1,1 @@
+"""orpine-sigma design and measurement scripts"""

@@ -1,0 +1,92 @@
+"""Synthetic modulator records"""
+
+# This script generated the records in tests/cases/plus_half and minus_half.
+# Run it from the project root to write them again.
+
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 325.52e-9
+DVDD = 1.2
+EDGE = 0.5e-9
+T_READY = 12.0e-6
+FIRST_EDGE = T_READY - 0.4e-9          # the edge that launches READY
+CYCLES = range(-2, 290)
+HERE = Path(__file__).parent
+
+
+def bits():
+    # Set 32 bits of -1, then (+1 +1 +1 -1) repeated, with window bit 100 flipped
+    pattern = [-1.0 if j % 4 == 3 else 1.0 for j in range(256)]
+    pattern[100] = -1.0
+    return [-1.0] * 32 + pattern
+
+
+def rising(n):
+    return FIRST_EDGE + n * PERIOD
+
+
+def record():
+    # Place four rows a cycle at the clock ramps, plus READY's ramp
+    clock, level = [(0.0, 0.0)], []
+    for n in CYCLES:
+        up, down = rising(n), rising(n) + PERIOD / 2
+        clock += [(up - EDGE, 0.0), (up + EDGE, DVDD), (down - EDGE, DVDD), (down + EDGE, 0.0)]
+    ready = [(0.0, 0.0), (T_READY - EDGE, 0.0), (T_READY + EDGE, DVDD)]
+    time = np.array(sorted({t for t, _ in clock + ready[1:]}))
+
+    # Ramp BS between a falling edge and the next rising edge, so the rising
+    # edge reads bit n and the falling edge before it still reads bit n - 1
+    stream = bits()
+    value = [stream[n] if 0 <= n < len(stream) else 1.0 for n in CYCLES]
+    bs = [(0.0, DVDD)]
+    for n, this, last in zip(CYCLES, value, [1.0] + value[:-1]):
+        down = rising(n) + PERIOD / 2
+        bs += [(down + EDGE, DVDD * (last > 0)), (rising(n + 1) - EDGE, DVDD * (this > 0))]
+
+    # Mark the converting window, READY to the edge of bit 287
+    stop = rising(288)
+    inside = (time >= T_READY - EDGE - 1e-13) & (time <= stop + EDGE + 1e-13)
+    before = time < T_READY
+
+    # Give unequal peaks, larger ones outside the window
+    x1 = np.where(inside, 0.1, np.where(before, -1.5, 1.4))
+    q = np.where(inside, -0.1, np.where(before, 2.0, -1.9))
+    for cycle, column, volts in ((100, x1, 0.8), (200, x1, -0.6), (150, q, 0.3), (250, q, -0.5)):
+        column[np.argmin(np.abs(time - (rising(cycle) + PERIOD / 2 - EDGE)))] = volts
+
+    return {
+        "time": time,
+        "v(bs)": np.interp(time, *zip(*bs)),
+        "v(ready)": np.interp(time, *zip(*ready)),
+        "v(clk)": np.interp(time, *zip(*clock)),
+        "iavdd": np.where(inside, 0.65e-3, 3e-3),
+        "idvdd": np.where(inside, 0.05e-3, 0.2e-3),
+        "x1": x1,
+        "q": q,
+    }
+
+
+def write(folder, vin, columns):
+    folder.mkdir(exist_ok=True)
+    (folder / "mod.par").write_text(f"vin = {vin}\nperiod_ns = 325.52\nt_pd_us = 1.0\ndvdd = {DVDD}\n")
+    lines = [" ".join(columns)]
+    for row in zip(*columns.values()):
+        lines.append(f"{row[0]:.10g} " + " ".join(f"{value:.6g}" for value in row[1:]))
+    (folder / "mod.dat").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    columns = record()
+    write(HERE / "plus_half", 0.5, columns)
+
+    # Mirror every signed quantity for -0.5 FS
+    mirror = dict(columns)
+    mirror["v(bs)"] = DVDD - columns["v(bs)"]
+    mirror["x1"], mirror["q"] = -columns["x1"], -columns["q"]
+    write(HERE / "minus_half", -0.5, mirror)
+
+
+if __name__ == "__main__":
+    main()
