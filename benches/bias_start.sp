@@ -9,7 +9,7 @@ orpine_sigma bias start-up from a supply ramp and after power-down release
 .param tpdon={tmeas1 + 0.5u}
 .param tpdoff={tpdon + 5u}
 .param tmeas2={tpdoff + 10u}
-.param tstop={tmeas2 + 0.5u}
+.param tstop={tpdoff + 15u}
 
 * logic supply present, analogue supply ramps from zero, PD tied low
 VDVDD DVDD 0 {dvdd}
@@ -40,12 +40,13 @@ CRDY READY 0 50f
 .csparam tmeas1_s={tmeas1}
 .csparam tmeas2_s={tmeas2}
 .csparam tpdoff_s={tpdoff}
+.csparam tpdon_s={tpdon}
 .csparam tstop_s={tstop}
 .csparam dvdd_v={dvdd}
 
 .control
 set num_threads=1
-save i(vmon) v(ready) v(bg) v(avdd)
+save i(vmon) i(vavdd) v(ready) v(bg) v(bg_h) v(avdd)
 tran 2n $&tstop_s 0 10n
 let iref = i(vmon)
 meas tran ramp_iref find iref at=$&tmeas1_s
@@ -66,5 +67,23 @@ meas tran tset2 when iref=$&settle rise=1 td=$&tpdoff_s
 meas tran trdy2 when v(ready)=$&half rise=1 td=$&tpdoff_s
 let ready_lag_wake_us = (trdy2 - tset2) * 1e6
 echo "ready_lag_wake_us = $&ready_lag_wake_us"
+
+* check the flag reads low in power-down and take the bias current there
+* The window starts 3 us into power-down, after the bias nodes have discharged.
+let tpd1 = tpdon_s + 3u
+let tpd2 = tpdoff_s - 0.1u
+meas tran pd_iavdd avg i(vavdd) from=$&tpd1 to=$&tpd2
+meas tran pd_bg_max max v(bg) from=$&tpd1 to=$&tpd2
+let pd_bias_ua = -pd_iavdd*1e6
+echo "pd_bias_ua = $&pd_bias_ua"
+echo "pd_bg_max_v = $&pd_bg_max"
+
+* time the flag against the settled reference on the ramp
+meas tran tbg1 when v(bg)=$&half rise=1
+let bg_after_settle_us = (tbg1 - tset1)*1e6
+echo "bg_after_settle_us = $&bg_after_settle_us"
+meas tran tbg2 when v(bg)=$&half rise=1 td=$&tpdoff_s
+let bg_after_wake_us = (tbg2 - tset2)*1e6
+echo "bg_after_wake_us = $&bg_after_wake_us"
 .endc
 .end

@@ -1,0 +1,42 @@
+Design notes
+============
+
+Each entry is a failure met while the first-cut circuit was built, with its cause and the fix
+that is now in the design. Figures are from schematic simulation at the corner named.
+
+Integrator amplifiers
+---------------------
+
+OTA1 gain short of its target
+   The first cut had an L = 0.5 um input pair and cascodes, and reached 64.6 dB against the
+   1.15 Mohm resistive load at tt. The sg13_hv NMOS has an intrinsic gain near 50 at that length,
+   so the cascode could not lift the output resistance far enough. The input pair is now
+   L = 0.8 um and the NMOS cascodes L = 1 um, and VCN was lowered to give the cascode 0.7 V of
+   drain-source voltage. ``int1_loop`` gives 67.3 dB at tt.
+
+Common-mode loop margin of 58 degrees
+   CMC steered 40 % of the PMOS load current through wide gates, which put the CMC node's pole
+   too low. CMC now steers 20 % of the load current, and the common-mode phase margin is 84
+   degrees at tt.
+
+Cascode bias moving 0.6 V over the corners
+   VCN was a diode plus Iref times a resistor, so it followed the beta multiplier's current
+   spread. The input pair's drain-source voltage ranged from 0.32 to 0.79 V, and the output swing
+   at ff_hot fell to 0.37 V per side. VCN is now a tap at 0.655 of AVDD on a switched divider and
+   VCMO a tap at 0.62, which keeps the swing above 0.57 V per side at every corner.
+
+Operating point not converging
+   Tight ``vntol`` and ``abstol`` options in the loop benches made the operating point fail, and
+   ngspice fell back to a transient operating point that took minutes. The options were removed.
+
+Loop-gain bench
+---------------
+
+Open-loop gain read from the injection run
+   The differential gain was first read as the ratio of the amplifier's output to its input
+   during voltage injection. The injected source sits inside that ratio, so it gave 100 dB. The
+   gain is now the loaded ratio of x1 to the virtual ground, driven from the input source.
+
+Common-mode phase wrapped
+   The common-mode loop's phase wrapped by 360 degrees in one corner, and the margin came out
+   negative. The bench now folds the phase into one turn before it takes the margin.
