@@ -40,3 +40,16 @@ Open-loop gain read from the injection run
 Common-mode phase wrapped
    The common-mode loop's phase wrapped by 360 degrees in one corner, and the margin came out
    negative. The bench now folds the phase into one turn before it takes the margin.
+
+Bias
+----
+
+Bias-good raised before the bias existed
+   The first flag was the inverse of the start-up sense node, so it only compared Iref with a
+   weak PMOS pull-up whose current grows with AVDD. On a 1000 us supply ramp at tt that pull-up
+   was still below threshold at AVDD = 0.6 V, the flag rose, and READY came 382 us before Iref
+   reached 90 % of its final value. At a steady supply it tripped at about 3 uA. Bias-good is now
+   the NOR of PD_H and two detectors fed by copies of Iref: one compares an Iref copy in 832
+   kohm of rppd with an NMOS threshold, the other trips when a tap at 0.39 of AVDD turns on a
+   VBN-like device (about 2.5 V of AVDD), with hysteresis from BG_H. ``bias_start`` now gives
+   READY 12 to 268 us after Iref settles at every corner and ramp.

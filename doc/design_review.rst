@@ -103,15 +103,18 @@ Second review
        collapse of AVDD during conversion never clears it.
      - The counter, release and READY are cleared asynchronously while PD is high or bias-good is
        low, and that reset is released through the synchroniser.
-     - ``bias_start`` powers up with PD low and DVDD present and prints ``ready_lag_ramp_us``;
-       the sequencer's own reset test from an unknown state is pending with its bench
+     - ``seq_bench`` (rows ``seq_bench`` and ``seq_reset``) starts the RTL from unknown state
+       with PD low, and drops bias-good mid-count and after READY; ``bias_start`` powers up with
+       PD low and DVDD present and prints ``ready_lag_ramp_us``
    * - R2
      - serious
      - A single hv-input inverter turns an AVDD that is off into a bias-good of 1, so with DVDD up
        and AVDD off the sequencer counts and raises READY with no analogue supply.
      - Bias-good is active high on the AVDD side, and ``lvl_dn`` follows the hv-input inverter with
        a second DVDD inverter, so it reads 0 while AVDD is off.
-     - ``bias_start`` ramps AVDD from zero with DVDD present and PD low
+     - ``bias_start`` ramps AVDD from zero with DVDD present and PD low, and READY follows a
+       settled Iref (``ready_lag_ramp_us`` positive); ``seq_bench`` holds bias-good low for 400
+       cycles with PD low and READY must stay 0
    * - R3
      - serious
      - In power-down the delay line's reset pattern keeps the FIR and compensation taps connected
