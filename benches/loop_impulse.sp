@@ -10,8 +10,11 @@ orpine_sigma sampled loop impulse response of the filter and both DACs
 .param npulse=35
 .param tstop={(npulse + 9)*period}
 
-VAVDD AVDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+* supplies ramp from zero
+* Two copies of the loop in power-down have no operating point that Newton
+* finds, so the run starts from all nodes at 0 V and powers up instead.
+VAVDD AVDD 0 pwl(0 0 0.2u {vdd})
+VDVDD DVDD 0 pwl(0 0 0.2u {dvdd})
 
 * both copies see the same input at mid-scale, 1 kohm a side
 VIN SRC 0 1.5
@@ -25,10 +28,10 @@ VREFN REFN_SRC 0 1.0
 RRP REFP_SRC VREFP 100
 RRN REFN_SRC VREFN 100
 
-* clock, power-down low from the start, release after the bias settles
+* clock, power-down released at 1 us, integrators released after the bias settles
 VCLK CLK_SRC 0 pulse(0 {dvdd} 0 1n 1n {period/2 - 1n} {period})
 RCLK CLK_SRC CLK 50
-VPD PD_SRC 0 0
+VPD PD_SRC 0 pwl(0 0 0.2u {dvdd} 1u {dvdd} {1u + 1n} 0)
 RPD PD_SRC PD 50
 VRLS RLS_SRC 0 pwl(0 0 {trls} 0 {trls + 1n} {dvdd})
 RRLS RLS_SRC RLS 50
@@ -70,7 +73,7 @@ XCMPB QBP QBN CK CBP CBN AVDD 0 comp_sa
 .control
 set num_threads=1
 save v(ck) v(qap) v(qan) v(qbp) v(qbn)
-tran 0.5n $&tstop_s 0 1n
+tran 0.5n $&tstop_s 0 1n uic
 
 * the comparator's sampling instant is the CK edge inside the macro
 let tfind = (npulse_n - 0.5) * period_s

@@ -195,12 +195,14 @@ def derive(gain1, gbw1, cin1, gain2, gbw2, cin2, excess):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gain1-db", type=float, default=66.0)
-    parser.add_argument("--gbw1-mhz", type=float, default=45.0)
-    parser.add_argument("--cin1-ff", type=float, default=100.0)
-    parser.add_argument("--gain2-db", type=float, default=66.0)
-    parser.add_argument("--gbw2-mhz", type=float, default=45.0)
-    parser.add_argument("--cin2-ff", type=float, default=50.0)
+    # Defaults are the loaded figures of int1_loop and int2_loop at tt (schematic), and the
+    # gate capacitance of each input device at its bias, from a small-signal run at tt.
+    parser.add_argument("--gain1-db", type=float, default=67.3)
+    parser.add_argument("--gbw1-mhz", type=float, default=64.4)
+    parser.add_argument("--cin1-ff", type=float, default=712.0)
+    parser.add_argument("--gain2-db", type=float, default=72.0)
+    parser.add_argument("--gbw2-mhz", type=float, default=73.8)
+    parser.add_argument("--cin2-ff", type=float, default=326.0)
     parser.add_argument("--excess-ns", type=float, default=11.0, help="CLK to DAC edge: tau_d plus clock-to-Q")
     parser.add_argument("--ideal", action="store_true", help="infinite gain and bandwidth, no excess delay")
     args = parser.parse_args(argv)

@@ -5,7 +5,25 @@ V {}
 S {}
 E {}
 T {clock up-shift} -400 -460 0 0 0.3 0.3 {}
-C {code.sym} -400 -420 0 0 {name=s1 only_toplevel=false value="Xshift CLK ckh ckhb DVDD AVDD AVSS lvl_up"}
+T {hold the shifter input low in power-down: a free-running
+shifter drew 0.4 uA of AVDD and 60 nA of DVDD there} -400 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -560 0 0 {name=MN13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -590 0 1 {name=l27d lab=CLK}
+C {lab_pin.sym} -420 -560 0 0 {name=l27g lab=PDB_H}
+C {lab_pin.sym} -380 -530 0 1 {name=l27s lab=cki}
+C {lab_pin.sym} -380 -560 0 1 {name=l27b lab=DVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -560 0 0 {name=MN14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -590 0 1 {name=l28d lab=cki}
+C {lab_pin.sym} -220 -560 0 0 {name=l28g lab=PD_H}
+C {lab_pin.sym} -180 -530 0 1 {name=l28s lab=DVSS}
+C {lab_pin.sym} -180 -560 0 1 {name=l28b lab=DVSS}
+C {xschem/lvl_up.sym} -200 -380 0 0 {name=Xshift}
+C {lab_pin.sym} -280 -410 0 0 {name=l0a lab=cki}
+C {lab_pin.sym} -120 -410 0 1 {name=l0b lab=ckh}
+C {lab_pin.sym} -120 -390 0 1 {name=l0c lab=ckhb}
+C {lab_pin.sym} -280 -390 0 0 {name=l0d lab=DVDD}
+C {lab_pin.sym} -280 -370 0 0 {name=l0e lab=AVDD}
+C {lab_pin.sym} -280 -350 0 0 {name=l0f lab=AVSS}
 T {gate with PD, so no edge reaches CK or CKD in power-down} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MP1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1s lab=AVDD}
@@ -48,7 +66,8 @@ C {lab_pin.sym} 620 170 0 1 {name=l8d lab=CK}
 C {lab_pin.sym} 580 200 0 0 {name=l8g lab=ckn}
 C {lab_pin.sym} 620 230 0 1 {name=l8s lab=AVSS}
 C {lab_pin.sym} 620 200 0 1 {name=l8b lab=AVSS}
-T {RC delay of about 10 ns: 130 kohm rppd into 100 fF of MIM} 800 -160 0 0 0.3 0.3 {}
+T {RC delay, 93 kohm rppd into 100 fF of MIM: tau_d 10 ns at tt.
+The receiver trips low, so CKD rises later than it falls} 800 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9s lab=AVDD}
 C {lab_pin.sym} 780 0 0 0 {name=l9g lab=ckg}
@@ -59,7 +78,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l10d lab=rcin}
 C {lab_pin.sym} 780 200 0 0 {name=l10g lab=ckg}
 C {lab_pin.sym} 820 230 0 1 {name=l10s lab=AVSS}
 C {lab_pin.sym} 820 200 0 1 {name=l10b lab=AVSS}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R1 w=0.5e-6 l=252.7e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R1 w=0.5e-6 l=180e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l11p lab=rcin}
 C {lab_pin.sym} 1000 30 0 1 {name=l11m lab=rc}
 C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=C1 model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}

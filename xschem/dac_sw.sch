@@ -87,8 +87,9 @@ C {lab_pin.sym} 1420 170 0 1 {name=l16d lab=gnn}
 C {lab_pin.sym} 1380 200 0 0 {name=l16g lab=ENB}
 C {lab_pin.sym} 1420 230 0 1 {name=l16s lab=AVSS}
 C {lab_pin.sym} 1420 200 0 1 {name=l16b lab=AVSS}
-T {transmission gates, sized for Ron under 500 ohm at 2.0 V
-in ss_cold, where the PMOS has only 1 V of gate drive} 1600 -420 0 0 0.3 0.3 {}
+T {transmission gates, sized for Ron under 500 ohm at ss_cold.
+At 2.0 V the NMOS has only 1 V of gate drive and the PMOS
+carries the tap: 360 ohm there, 120 ohm at 1.0 V} 1600 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MN9 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l17d lab=VREFP}
 C {lab_pin.sym} 1580 200 0 0 {name=l17g lab=gpn}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {input gate, open while CK high} 0 -160 0 0 0.3 0.3 {}
+T {input gate, open while CK low} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1s lab=D}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=CK}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 420 370 0 1 {name=l10d lab=C}
 C {lab_pin.sym} 380 400 0 0 {name=l10g lab=RST}
 C {lab_pin.sym} 420 430 0 1 {name=l10s lab=AVSS}
 C {lab_pin.sym} 420 400 0 1 {name=l10b lab=AVSS}
-T {master hold gate, open while CK low} 600 -160 0 0 0.3 0.3 {}
+T {master hold gate, open while CK high} 600 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l11s lab=C}
 C {lab_pin.sym} 580 0 0 0 {name=l11g lab=CKB}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1420 370 0 1 {name=l24d lab=Y}
 C {lab_pin.sym} 1380 400 0 0 {name=l24g lab=SET}
 C {lab_pin.sym} 1420 430 0 1 {name=l24s lab=AVSS}
 C {lab_pin.sym} 1420 400 0 1 {name=l24b lab=AVSS}
-T {slave hold gates, open while CK high} 1600 -160 0 0 0.3 0.3 {}
+T {slave hold gates, open while CK low} 1600 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MP13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l25s lab=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l25g lab=CK}
@@ -153,28 +153,50 @@ C {lab_pin.sym} 1820 170 0 1 {name=l28d lab=Y}
 C {lab_pin.sym} 1780 200 0 0 {name=l28g lab=CKB}
 C {lab_pin.sym} 1820 230 0 1 {name=l28s lab=E}
 C {lab_pin.sym} 1820 200 0 1 {name=l28b lab=AVSS}
-T {output inverters, equal depth from E and E2
-so Q and QB cross together} 2000 -200 0 0 0.3 0.3 {}
+T {output buffers, two stages from E and from E2 so Q and QB
+cross together. The last stage is stiff: V0 carries the top wire
+and the BS shifter that V0B lacks, and a single 4u inverter
+skewed tap 0 by 60 ps. A 24u last stage gained only 3 ps more} 2000 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MP15 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l29s lab=AVDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l29g lab=E}
-C {lab_pin.sym} 2020 30 0 1 {name=l29d lab=Q}
+C {lab_pin.sym} 2020 30 0 1 {name=l29d lab=eb}
 C {lab_pin.sym} 2020 0 0 1 {name=l29b lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MN15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=l30d lab=Q}
+C {lab_pin.sym} 2020 170 0 1 {name=l30d lab=eb}
 C {lab_pin.sym} 1980 200 0 0 {name=l30g lab=E}
 C {lab_pin.sym} 2020 230 0 1 {name=l30s lab=AVSS}
 C {lab_pin.sym} 2020 200 0 1 {name=l30b lab=AVSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=MP16 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l31s lab=AVDD}
 C {lab_pin.sym} 2180 0 0 0 {name=l31g lab=E2}
-C {lab_pin.sym} 2220 30 0 1 {name=l31d lab=QB}
+C {lab_pin.sym} 2220 30 0 1 {name=l31d lab=e2b}
 C {lab_pin.sym} 2220 0 0 1 {name=l31b lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MN16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l32d lab=QB}
+C {lab_pin.sym} 2220 170 0 1 {name=l32d lab=e2b}
 C {lab_pin.sym} 2180 200 0 0 {name=l32g lab=E2}
 C {lab_pin.sym} 2220 230 0 1 {name=l32s lab=AVSS}
 C {lab_pin.sym} 2220 200 0 1 {name=l32b lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MP17 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l33s lab=AVDD}
+C {lab_pin.sym} 2380 0 0 0 {name=l33g lab=eb}
+C {lab_pin.sym} 2420 30 0 1 {name=l33d lab=QB}
+C {lab_pin.sym} 2420 0 0 1 {name=l33b lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=MN17 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 1 {name=l34d lab=QB}
+C {lab_pin.sym} 2380 200 0 0 {name=l34g lab=eb}
+C {lab_pin.sym} 2420 230 0 1 {name=l34s lab=AVSS}
+C {lab_pin.sym} 2420 200 0 1 {name=l34b lab=AVSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 0 0 0 {name=MP18 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l35s lab=AVDD}
+C {lab_pin.sym} 2580 0 0 0 {name=l35g lab=e2b}
+C {lab_pin.sym} 2620 30 0 1 {name=l35d lab=Q}
+C {lab_pin.sym} 2620 0 0 1 {name=l35b lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 200 0 0 {name=MN18 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 1 {name=l36d lab=Q}
+C {lab_pin.sym} 2580 200 0 0 {name=l36g lab=e2b}
+C {lab_pin.sym} 2620 230 0 1 {name=l36s lab=AVSS}
+C {lab_pin.sym} 2620 200 0 1 {name=l36b lab=AVSS}
 T {minimum length everywhere, PMOS twice the NMOS width
 for even edges, NOR PMOS doubled again for the stack} 0 560 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=D}
