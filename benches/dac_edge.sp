@@ -48,11 +48,14 @@ XDAC V0 V0B CKD CKDB RLS_H RLSB_H PDB_H PD_H VREFP VREFN VG1P VG1N VG2P VG2N AVD
 
 * top-level wire loads and the bitstream shifter, as in orpine_sigma
 CW1 V0 0 20f
+CW1B V0B 0 20f
+CW6 BSDUMMY 0 5f
 CW2 CKD 0 30f
 CW3 CKDB 0 30f
 CW4 RLS_H 0 40f
 CW5 RLSB_H 0 40f
 XBSDN V0 BS DVDD 0 lvl_dn
+XBSDM V0B BSDUMMY DVDD 0 lvl_dn
 CBS BS 0 50f
 
 * virtual grounds as the integrators in their loop present them: 1/gm of the OTA to 1.5 V,

@@ -44,6 +44,10 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 .csparam tstop_s={tstop}
 .csparam dvdd_v={dvdd}
 
+* Loosen reltol for the whole circuit. At 1e-4 a run of 357 cycles takes well
+* over an hour of one core, and a run at 1e-3 gives the same bitstream figures.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save v(bs) v(ready) v(clk) i(vavdd) i(vdvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.qp) v(xdut.qn)

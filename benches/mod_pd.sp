@@ -39,6 +39,10 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 .csparam tsettle_s={tsettle}
 .csparam tend_s={tsettle + tavg}
 
+* Loosen reltol for the whole circuit. At 1e-4 a run of 357 cycles takes well
+* over an hour of one core, and a run at 1e-3 gives the same bitstream figures.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vinp) i(vinn) i(vclk) i(vpd)

@@ -27,11 +27,16 @@ XRET CMP CKD CKDB AVSS RLSB_H V0 V0B AVDD AVSS dff_ms
 * FIR and compensation DACs, switches open in power-down
 XDAC V0 V0B CKD CKDB RLS_H RLSB_H PDB_H PD_H VREFP VREFN VG1P VG1N VG2P VG2N AVDD AVSS fir_dac
 
-* bitstream out
+* bitstream out, with a dummy shifter on V0B
+* V0B carries the same wire and shifter load as V0 so that the two gates of the
+* tap-0 switches see equal edges.
 XBSDN V0 BS DVDD DVSS lvl_dn
+XBSDM V0B BSDUMMY DVDD DVSS lvl_dn
 
 * wire load estimates
 CW1 V0 AVSS 20f
+CW1B V0B AVSS 20f
+CW6 BSDUMMY DVSS 5f
 CW2 CKD AVSS 30f
 CW3 CKDB AVSS 30f
 CW4 RLS_H AVSS 40f
