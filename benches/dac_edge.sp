@@ -42,7 +42,7 @@ RQN QNS QN 2k
 CQP QP 0 0.3p
 CQN QN 0 0.3p
 
-XCMP QP QN CK CMP CMPB AVDD 0 comp_sa
+XCMP QP QN CK PD_H CMP CMPB AVDD 0 comp_sa
 XRET CMP CKD CKDB 0 RLSB_H V0 V0B AVDD 0 dff_ms
 XDAC V0 V0B CKD CKDB RLS_H RLSB_H PDB_H PD_H VREFP VREFN VG1P VG1N VG2P VG2N AVDD 0 fir_dac
 

@@ -25,7 +25,7 @@ Vrst RST_H 0 0
 Vrstb RSTB_H 0 {vdd}
 Xint1 INP INN VG1P VG1N X1P X1N RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD1 0 int1
 Xint2 X1P X1N VG2P VG2N QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD2 0 int2
-XCMP QP QN CK CP CN AVDD2 0 comp_sa
+XCMP QP QN CK PD_H CP CN AVDD2 0 comp_sa
 Vck CK 0 0
 
 * DAC held in its release pattern

@@ -44,8 +44,8 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 .csparam tstop_s={tstop}
 .csparam dvdd_v={dvdd}
 
-* Loosen reltol for the whole circuit. At 1e-4 a run of 357 cycles takes well
-* over an hour of one core, and a run at 1e-3 gives the same bitstream figures.
+* Loosen reltol for the whole circuit. At 1e-4 the mod run at tt and +0.5 FS
+* took 59 minutes of one core, and at 1e-3 it gave the same bits.
 .options reltol=1e-3
 
 .control

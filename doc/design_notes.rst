@@ -53,3 +53,47 @@ Bias-good raised before the bias existed
    kohm of rppd with an NMOS threshold, the other trips when a tap at 0.39 of AVDD turns on a
    VBN-like device (about 2.5 V of AVDD), with hysteresis from BG_H. ``bias_start`` now gives
    READY 12 to 268 us after Iref settles at every corner and ramp.
+
+Comparator, clocks and shifters
+-------------------------------
+
+Comparator decisions depending on the last one
+   The set-reset latch's gates loaded the two StrongARM output nodes unequally, depending on the
+   state that the latch held, so a 1 mV input right after a large one of the other sign resolved
+   wrongly. Inverters now sit between the StrongARM and the latch.
+
+Kick-back of 1.9 mV
+   With a 2 um input pair the winning side's internal node kicked q by 1.9 mV during
+   regeneration. A 1 um pair brings it to 1.3 to 1.6 mV over the corners, under the 2 mV target.
+
+Clock shifter running in power-down
+   The CLK up-shifter kept toggling with PD high and drew 0.4 uA of AVDD and 60 nA of DVDD.
+   CLK now reaches the shifter through an NMOS pass device gated by PDB_H, with a pull-down
+   gated by PD_H.
+
+Delayed clock 14 ns late
+   The receiver after the RC delay trips low on its slow input edge, so the rising CKD came
+   14.2 ns after CK at tt. The delay resistor was cut from 131 to 93 kohm, giving 10.2 ns at tt,
+   12.0 ns at ss_cold and 8.5 ns at ff_hot.
+
+Down-shifter leaking at ff_hot
+   An output stage on thin-oxide devices leaked 60 nA at ff_hot with its hv input stage.
+   Both stages of ``lvl_dn`` are now hv devices, and the cell leaks under 0.5 nA.
+
+Tap 0 edge skewed by 60 ps
+   V0 drives the bitstream shifter and a longer wire than V0B, and the flip-flop's single
+   4 um output inverter was too weak for it. The flip-flop now has two-stage output buffers,
+   and V0B carries a dummy shifter and the same wire load as V0.
+
+Whole-circuit simulation
+------------------------
+
+Timestep too small with a longer maximum step
+   With the maximum step raised from 2 ns to 3, 5 or 10 ns, the whole circuit stopped with
+   "timestep too small" about 7 ns after a CLK edge, where the delayed clock's internal edges
+   arrive between breakpoints. The whole-circuit decks keep a 2 ns maximum step.
+
+Loop impulse bench without an operating point
+   Two copies of the loop in power-down left Newton with nodes that only leakage defines, and
+   both gmin and source stepping failed. The bench now ramps both supplies from zero and starts
+   from all nodes at 0 V.

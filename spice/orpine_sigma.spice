@@ -21,7 +21,7 @@ XINT1 INP INN VG1P VG1N X1P X1N RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD AVSS int1
 XINT2 X1P X1N VG2P VG2N QP QN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD AVSS int2
 
 * quantiser and retiming, set to +1 until release
-XCMP QP QN CK CMP CMPB AVDD AVSS comp_sa
+XCMP QP QN CK PD_H CMP CMPB AVDD AVSS comp_sa
 XRET CMP CKD CKDB AVSS RLSB_H V0 V0B AVDD AVSS dff_ms
 
 * FIR and compensation DACs, switches open in power-down

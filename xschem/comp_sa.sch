@@ -88,7 +88,7 @@ C {lab_pin.sym} 1220 -370 0 1 {name=l15s lab=AVSS}
 C {lab_pin.sym} 1220 -400 0 1 {name=l15b lab=AVSS}
 T {set-reset latch, holds the decision through the precharge} 1000 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MS1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 1 {name=l16s lab=AVDD}
+C {lab_pin.sym} 1020 -230 0 1 {name=l16s lab=pc}
 C {lab_pin.sym} 980 -200 0 0 {name=l16g lab=rn}
 C {lab_pin.sym} 1020 -170 0 1 {name=l16d lab=pa}
 C {lab_pin.sym} 1020 -200 0 1 {name=l16b lab=AVDD}
@@ -127,9 +127,22 @@ C {lab_pin.sym} 1620 170 0 1 {name=l23d lab=CMPB}
 C {lab_pin.sym} 1580 200 0 0 {name=l23g lab=CMP}
 C {lab_pin.sym} 1620 230 0 1 {name=l23s lab=AVSS}
 C {lab_pin.sym} 1620 200 0 1 {name=l23b lab=AVSS}
+T {PD_H clears the latch, so power-down leaves no decision
+and no half-way latch drawing current} 2800 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -400 0 0 {name=MS9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -430 0 1 {name=l40s lab=AVDD}
+C {lab_pin.sym} 2780 -400 0 0 {name=l40g lab=PD_H}
+C {lab_pin.sym} 2820 -370 0 1 {name=l40d lab=pc}
+C {lab_pin.sym} 2820 -400 0 1 {name=l40b lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 400 0 0 {name=MS10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 370 0 1 {name=l41d lab=CMP}
+C {lab_pin.sym} 2780 400 0 0 {name=l41g lab=PD_H}
+C {lab_pin.sym} 2820 430 0 1 {name=l41s lab=AVSS}
+C {lab_pin.sym} 2820 400 0 1 {name=l41b lab=AVSS}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=QP}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=QN}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=CK}
+C {ipin.sym} -300 -160 0 0 {name=p8 lab=PD_H}
 C {opin.sym} -300 -240 0 0 {name=p4 lab=CMP}
 C {opin.sym} -300 -220 0 0 {name=p5 lab=CMPB}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=AVDD}
