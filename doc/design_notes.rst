@@ -85,6 +85,12 @@ Tap 0 edge skewed by 60 ps
    4 um output inverter was too weak for it. The flip-flop now has two-stage output buffers,
    and V0B carries a dummy shifter and the same wire load as V0.
 
+Comparator latch half-way in power-down
+   ``mod_pd`` at tt and 95 C drew 143 uA of AVDD. The operating point had left the comparator's
+   set-reset latch with both outputs at 1.38 V, and with CK held low in power-down nothing ever
+   resolved it. PD_H now clears the latch through a third input of the CMP gate, so power-down
+   holds CMP low and the bench draws 5.5 nA at the same corner.
+
 Whole-circuit simulation
 ------------------------
 
