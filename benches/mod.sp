@@ -10,9 +10,11 @@ orpine_sigma whole circuit from power-down release, DC input
 .param tpd=1u
 .param tstop={tpd + 20u + 292*period}
 
-* supplies
-VAVDD AVDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+* supplies ramp from zero with PD high
+* The run starts from all nodes at 0 V: with mismatch, Newton finds no
+* operating point for the macro in power-down, where only leakage sets some nodes.
+VAVDD AVDD 0 pwl(0 0 0.2u {vdd})
+VDVDD DVDD 0 pwl(0 0 0.2u {dvdd})
 
 * input through 1 kohm a side, 1.5 V common mode
 VINP SRCP 0 {1.5 + vin/2}
@@ -29,7 +31,7 @@ RRN REFN_SRC VREFN 100
 * clock and power-down from the bench, 1 ns edges through 50 ohm
 VCLK CLK_SRC 0 pulse(0 {dvdd} 0 1n 1n {period/2 - 1n} {period})
 RCLK CLK_SRC CLK 50
-VPD PD_SRC 0 pwl(0 {dvdd} {tpd} {dvdd} {tpd + 1n} 0)
+VPD PD_SRC 0 pwl(0 0 0.2u {dvdd} {tpd} {dvdd} {tpd + 1n} 0)
 RPD PD_SRC PD 50
 
 * outputs loaded as by the next block
@@ -44,14 +46,15 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 .csparam tstop_s={tstop}
 .csparam dvdd_v={dvdd}
 
-* Loosen reltol for the whole circuit. At 1e-4 the mod run at tt and +0.5 FS
-* took 59 minutes of one core, and at 1e-3 it gave the same bits.
-.options reltol=1e-3
+* Loosen reltol and use KLU for the whole circuit. At 1e-4 the mod run at tt
+* and +0.5 FS took 59 minutes of one core, and at 1e-3 it gave the same bits.
+* KLU cut a 6 us run from 202 to 156 s.
+.options reltol=1e-3 klu
 
 .control
 set num_threads=1
 save v(bs) v(ready) v(clk) i(vavdd) i(vdvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.qp) v(xdut.qn)
-tran 0.5n $&tstop_s 0 2n
+tran 0.5n $&tstop_s 0 2n uic
 let iavdd = -i(vavdd)
 let idvdd = -i(vdvdd)
 let x1 = v(xdut.x1p) - v(xdut.x1n)

@@ -9,9 +9,11 @@ orpine_sigma power-down current with the clock running
 .param tsettle=20u
 .param tavg=10u
 
-* supplies
-VAVDD AVDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+* supplies ramp from zero with PD high
+* The run starts from all nodes at 0 V, so no latch is left where a failed
+* operating point would put it.
+VAVDD AVDD 0 pwl(0 0 0.2u {vdd})
+VDVDD DVDD 0 pwl(0 0 0.2u {dvdd})
 
 * input at mid-scale through 1 kohm a side
 VINP SRCP 0 1.5
@@ -28,7 +30,7 @@ RRN REFN_SRC VREFN 100
 * clock running, PD held high
 VCLK CLK_SRC 0 pulse(0 {dvdd} 0 1n 1n {period/2 - 1n} {period})
 RCLK CLK_SRC CLK 50
-VPD PD_SRC 0 {dvdd}
+VPD PD_SRC 0 pwl(0 0 0.2u {dvdd})
 RPD PD_SRC PD 50
 
 CBS BS 0 50f
@@ -39,15 +41,16 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 .csparam tsettle_s={tsettle}
 .csparam tend_s={tsettle + tavg}
 
-* Loosen reltol for the whole circuit. At 1e-4 the mod run at tt and +0.5 FS
-* took 59 minutes of one core, and at 1e-3 it gave the same bits.
-.options reltol=1e-3
+* Loosen reltol and use KLU for the whole circuit. At 1e-4 the mod run at tt
+* and +0.5 FS took 59 minutes of one core, and at 1e-3 it gave the same bits.
+* KLU cut a 6 us run from 202 to 156 s.
+.options reltol=1e-3 klu
 
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vinp) i(vinn) i(vclk) i(vpd)
 * settle the logic in transient: a failed operating point leaves latches undefined
-tran 1n $&tend_s 0 5n
+tran 1n $&tend_s 0 5n uic
 meas tran avdd avg i(vavdd) from=$&tsettle_s to=$&tend_s
 meas tran dvdd avg i(vdvdd) from=$&tsettle_s to=$&tend_s
 meas tran refp avg i(vrefp) from=$&tsettle_s to=$&tend_s

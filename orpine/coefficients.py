@@ -23,17 +23,33 @@ ARM = 500e3                           # bridged-T arms of the compensation DAC
 # kit rppd at w = 0.5 um, typical
 RSH = 260.0
 HEAD = 140.0                          # both contact heads of one element
-W_EFF = 0.506e-6
-# Body capacitance per ohm, from a 500 kohm line of 8 segments whose transadmittance
-# delay ngspice gives as 7.56 ns at typical (RC/6 of a distributed line).
-BODY_F_PER_OHM = 6 * 7.56e-9 / 500e3 ** 2
+# The kit widens the drawn width twice, by 6 nm in the rppd subcircuit and again by the
+# model card's xw, so a 0.5 um line conducts as 0.512 um (ngspice: 507.95 kohm for 1 mm).
+W_EFF = 0.512e-6
+# Body capacitance per ohm, from the 500 kohm arm whose transadmittance delay ngspice gives
+# as 7.73 ns at typical. Its 8 pi sections delay by RC (1 - 1/64) / 6, not RC / 6.
+BODY_F_PER_OHM = 6 * 64 / 63 * 7.73e-9 / 500e3 ** 2
 SEGMENTS = 8
 UNIT_G = 1e-6                         # column scale of the compensation unknowns
+
+# kit cap_cmim, typical
+C_AREA = 1.5e-3                       # F/m2
+C_PERIMETER = 40e-12                  # F/m
 
 
 def segment_length(resistance):
     """Drawn length of one of 8 rppd segments that together make `resistance`."""
     return (resistance / SEGMENTS - HEAD) * W_EFF / RSH
+
+
+def single_length(resistance):
+    """Drawn length of one rppd element of `resistance`."""
+    return (resistance - HEAD) * W_EFF / RSH
+
+
+def square_side(capacitance):
+    """Side of a square cap_cmim of `capacitance`, its edge capacitance included."""
+    return (-4 * C_PERIMETER + np.sqrt(16 * C_PERIMETER ** 2 + 4 * C_AREA * capacitance)) / (2 * C_AREA)
 
 
 # rppd networks as nodal RC ladders
@@ -218,6 +234,7 @@ def main(argv=None):
 
     print("derive loop coefficients: NTF (1 - z^-1)^2, NRZ pulses, 8 samples")
     print(f"k1 = {values['k1']:.4f}")
+    print(f"scale = {values['scale']:.5f} V of q (per side) for l = 1")
     print(f"a = C_ff/C2 = {values['a']:.4f}")
     print(f"b = T/(R2 C2) = {values['b']:.4f}")
     for k, g in enumerate(values["g"]):
@@ -231,12 +248,15 @@ def main(argv=None):
         print(f"  l[{n}] = {l:.4f}  error {error:+.3f} %")
     print(f"worst error = {worst:.3f} %")
     print("netlist values (typical, per side):")
-    print(f"  C_ff = {values['c_ff'] * 1e15:.1f} fF")
+    print(f"  R_in = {R_IN / 1e3:.1f} kohm, 1 x l = {single_length(R_IN) * 1e6:.2f} um")
+    for name, c in (("C1", C1), ("C2", C2), ("C_ff", values["c_ff"])):
+        side = square_side(c) * 1e6
+        print(f"  {name} = {c * 1e15:.1f} fF, cap_cmim w = l = {side:.2f} um")
     print(f"  R2 = {values['r2'] / 1e3:.1f} kohm, 8 segments of l = {segment_length(values['r2']) * 1e6:.2f} um")
     for k, (g, shunt, delay) in enumerate(zip(values["comp"], values["shunts"], values["comp_delay"])):
         sign = "+" if g > 0 else "-"
         segments = SEGMENTS if shunt > 200e3 else 1
-        length = ((shunt / segments - HEAD) * W_EFF / RSH) * 1e6
+        length = single_length(shunt / segments) * 1e6
         print(f"  comp tap {k}: sign {sign}, R_eff = {1 / abs(g) / 1e6:.3f} Mohm, shunt = {shunt / 1e3:.1f} kohm "
               f"({segments} x l = {length:.2f} um), delay {delay * 1e9:.2f} ns")
     print(f"  bridged-T arm = {ARM / 1e3:.0f} kohm, 8 segments of l = {segment_length(ARM) * 1e6:.2f} um")

@@ -3,8 +3,8 @@
 .subckt int1 INP INN VGP VGN X1P X1N RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
 
 * input resistors
-XRinp INP VGP AVSS rppd w=0.5e-6 l=243e-6 b=0
-XRinn INN VGN AVSS rppd w=0.5e-6 l=243e-6 b=0
+XRinp INP VGP AVSS rppd w=0.5e-6 l=245.88e-6 b=0
+XRinn INN VGN AVSS rppd w=0.5e-6 l=245.88e-6 b=0
 
 * amplifier and common-mode feedback
 Xota VGP VGN OUTP OUTN CMC VBN VCN VCP VBP AVDD AVSS ota_tc
@@ -19,8 +19,8 @@ Iprobep AVSS X1P dc 0
 Iproben AVSS X1N dc 0
 
 * integrating capacitors, 4.3 pF
-XC1p VGP X1N cap_cmim w=53.54e-6 l=53.54e-6
-XC1n VGN X1P cap_cmim w=53.54e-6 l=53.54e-6
+XC1p VGP X1N cap_cmim w=53.49e-6 l=53.49e-6
+XC1n VGN X1P cap_cmim w=53.49e-6 l=53.49e-6
 
 * reset switches across C1
 XSnp VGP RST_H X1N AVSS sg13_hv_nmos w=2u l=0.45u ng=1

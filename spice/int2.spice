@@ -3,26 +3,26 @@
 .subckt int2 X1P X1N VGP VGN QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
 
 * R2, 1.253 Mohm in eight segments
-XR2pa X1P r2p1 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2pb r2p1 r2p2 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2pc r2p2 r2p3 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2pd r2p3 r2p4 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2pe r2p4 r2p5 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2pf r2p5 r2p6 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2pg r2p6 r2p7 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2ph r2p7 VGP AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2na X1N r2n1 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2nb r2n1 r2n2 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2nc r2n2 r2n3 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2nd r2n3 r2n4 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2ne r2n4 r2n5 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2nf r2n5 r2n6 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2ng r2n6 r2n7 AVSS rppd w=0.5e-6 l=304.57e-6 b=0
-XR2nh r2n7 VGN AVSS rppd w=0.5e-6 l=304.57e-6 b=0
+XR2pa X1P r2p1 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2pb r2p1 r2p2 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2pc r2p2 r2p3 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2pd r2p3 r2p4 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2pe r2p4 r2p5 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2pf r2p5 r2p6 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2pg r2p6 r2p7 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2ph r2p7 VGP AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2na X1N r2n1 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2nb r2n1 r2n2 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2nc r2n2 r2n3 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2nd r2n3 r2n4 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2ne r2n4 r2n5 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2nf r2n5 r2n6 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2ng r2n6 r2n7 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+XR2nh r2n7 VGN AVSS rppd w=0.5e-6 l=308.12e-6 b=0
 
 * feed-forward capacitors, 0.75 pF
-XCffp X1P VGP cap_cmim w=22.36e-6 l=22.36e-6
-XCffn X1N VGN cap_cmim w=22.36e-6 l=22.36e-6
+XCffp X1P VGP cap_cmim w=22.31e-6 l=22.31e-6
+XCffn X1N VGN cap_cmim w=22.31e-6 l=22.31e-6
 
 * amplifier and common-mode feedback
 Xota VGP VGN OUTP OUTN CMC VBN VCN VCP VBP AVDD AVSS ota_tc2
@@ -37,8 +37,8 @@ Iprobep AVSS QP dc 0
 Iproben AVSS QN dc 0
 
 * integrating capacitors, 1.0 pF
-XC2p VGP QN cap_cmim w=25.82e-6 l=25.82e-6
-XC2n VGN QP cap_cmim w=25.82e-6 l=25.82e-6
+XC2p VGP QN cap_cmim w=25.77e-6 l=25.77e-6
+XC2n VGN QP cap_cmim w=25.77e-6 l=25.77e-6
 
 * reset switches across C2
 XSnp VGP RST_H QN AVSS sg13_hv_nmos w=2u l=0.45u ng=1
