@@ -99,7 +99,31 @@ Timestep too small with a longer maximum step
    "timestep too small" about 7 ns after a CLK edge, where the delayed clock's internal edges
    arrive between breakpoints. The whole-circuit decks keep a 2 ns maximum step.
 
-Loop impulse bench without an operating point
-   Two copies of the loop in power-down left Newton with nodes that only leakage defines, and
-   both gmin and source stepping failed. The bench now ramps both supplies from zero and starts
-   from all nodes at 0 V.
+Benches without an operating point
+   Two copies of the loop in power-down, and the whole circuit with one mismatch draw at tt,
+   left Newton with nodes that only leakage defines, and both gmin and source stepping failed.
+   ``loop_impulse``, ``mod`` and ``mod_pd`` now ramp both supplies from zero with PD high and
+   start from all nodes at 0 V.
+
+Loop
+----
+
+Loop impulse 22 % short in slope
+   The first ``loop_impulse`` run at tt gave l[n] close to 0.78 n + 1.1 against n + 1, an error
+   of 19.5 %, while the derivation predicted 0.07 %. The bench flipped its bit 10 us after the
+   power-down release, while the CMFB sense dividers still held x1 and q about 1 V above VCMO
+   with the OTA loads in triode. Behind that, the derivation took the rppd width as 0.506 um,
+   where the kit's subcircuit and model card together add 12 nm, so every resistor came out
+   1.2 % low, and a full 1 V reference step drove q out of OTA2's range from l[6] on. The
+   derivation now uses the kit's width, the delay of an 8-section ladder and the cap_cmim edge
+   term, and the netlists were regenerated from it. The bench releases the integrators once
+   the common modes sit at VCMO, checks that they do, and measures at a quarter of the
+   reference span.
+
+CMFB start-up slower than the wake-up (open)
+   ``cmfb_rd`` senses the output common mode through 10 Mohm dividers whose midpoint charges
+   from 0 V after power-down. Its rppd body capacitance (about 1.8 pF a side) outweighs the
+   0.6 pF bypass, so x1 and q stay near AVDD for about 20 us after the release and settle
+   within 3 mV only by about 36 us, while READY rises at about 12 us. The midpoint needs a
+   precharge to VCMO in power-down, or a bypass well above the body capacitance. This is
+   listed as ``cmfb_start`` in ``signoff/pending``.
