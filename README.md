@@ -25,6 +25,49 @@ to the noise transfer function (1 - z^-1)^2.
  CLK -- lvl_up --> clk_gen (PD gating, CK, CKD = CK + tau_d)
 ```
 
+## Results
+
+The whole circuit converts at every input of the main row at tt, with every analog block as
+transistors and the sequencer in d_cosim. Every figure below is from the schematic (no block is
+drawn yet), at the typical corner, from the CI run of commit b659083 (`.ci/run` on a clean
+clone, 2026-12-23). The limits are the specification's. The other corners of each row are in
+the same run's report (`build/signoff/orpine_sigma/report.json`), and every row that is not met
+is listed in `signoff/pending`.
+
+| row | limit | value at tt | source |
+|---|---|---|---|
+| dc_error_typ (-0.5, 0, +0.5 FS) | <= 1 % FS | 0.303, 0.000, 0.291 % FS | schematic, whole circuit |
+| dc_error (every corner) | <= 1 % FS | 0.303 % FS (ss_cold 0.266, ff_hot 0.339) | schematic, whole circuit |
+| dc_error_mismatch (5 samples at 0 FS) | <= 1 % FS | 0.218 % FS, the worst of 5 | schematic, whole circuit |
+| active_current | <= 1.0 mA | 0.635 mA | schematic, whole circuit |
+| wake_time | <= 20 us | 12.02 us | schematic, whole circuit |
+| wake_mean | <= 2 % FS | 0.00 % FS | schematic, whole circuit |
+| pd_current (95 C) | <= 2 uA | 0.067 uA | schematic, whole circuit |
+| ota1_gain | >= 60 dB | 67.2 dB | schematic, int1 with its loads |
+| ota1_ugf | >= 31 MHz | 188.8 MHz | schematic, int1 with its loads |
+| ota1_pm | >= 55 deg | 73.1 deg | schematic, int1 with its loads |
+| ota1_cm_pm | >= 55 deg | 84.6 deg | schematic, int1 with its loads |
+| ota2_gain | >= 60 dB | 72.0 dB | schematic, int2 with its loads |
+| ota2_ugf | >= 31 MHz | 60.1 MHz | schematic, int2 with its loads |
+| ota2_pm | >= 55 deg | 87.8 deg | schematic, int2 with its loads |
+| ota2_cm_pm | >= 55 deg | 92.9 deg | schematic, int2 with its loads |
+| bias_start_ramp (1 and 1000 us) | >= 5 uA | 10.18 uA | schematic, bias with the sequencer |
+| bias_start_wake (1 and 1000 us) | >= 5 uA | 10.18 uA | schematic, bias with the sequencer |
+| loop_impulse | <= 1 % | 0.319 % | schematic, loop filter with both DACs |
+| dac_edge_spread (stretch) | <= 20 ps | not measured (no operating point at tt; 24 ps at ff_hot) | schematic, delay line and taps |
+| seq_bench | 0 failures | 0 | RTL in Icarus |
+| seq_reset | 0 unknown outputs | 0 | RTL in Icarus |
+| seq_slack_slow, seq_slack_fast | >= 0 ns | 0.761 ns (slow), 0.261 ns (fast) | routed sequencer, 5 % derate |
+| seq_route | 0 violations | 0 | routed sequencer |
+| sndr, sndr_stretch, model_agree | >= 72 dB, >= 76 dB, <= 0.5 % FS | not built | the model is not built yet |
+
+The whole-circuit run (`mod`, 116 us or 357 clock cycles: power-down, 34 cycles to READY, 288
+converting cycles and the margin of the wake_time row) took 25.5 minutes of one core in that run, with eight runs sharing eight cores, which is about
+4.3 s per clock cycle. CI makes 14 such runs (three inputs at three corners and five mismatch
+samples at tt), and the whole of `.ci/run` took 53 minutes on eight cores, past its 30-minute
+aim. On two cores it would take about three and a half hours.
+
+
 ## Ports
 
 | port | direction | level | function |
@@ -37,8 +80,6 @@ to the noise transfer function (1 - z^-1)^2.
 | PD | input | DVDD | 1 powers the macro down, asynchronous |
 | BS | output | DVDD | bitstream, 1 means +FS, changes after CKD |
 | READY | output | DVDD | 1 once the integrators are released |
-
-RESULTS
 
 ## Running it
 
@@ -71,6 +112,8 @@ configuration in `signoff/`, runs `make test` and prints `signoff/pending`.
 | `xschem/` | leaf cells as xschem schematics, netlisted by `make netlist` |
 | `spice/` | upper levels: `int1`, `int2`, `fir_dac`, the top `orpine_sigma` and the d_cosim wrapper of the sequencer |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
+| `tb/` | the sequencer's self-checking Icarus testbench and its runner |
+| `flow/` | the sequencer's run through the kit's OpenROAD flow |
 | `benches/` | ngspice decks run by `signoff` |
 | `orpine/` | the coefficient derivation and the bench measurements |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
