@@ -37,14 +37,14 @@ C_AREA = 1.5e-3                       # F/m2
 C_PERIMETER = 40e-12                  # F/m
 
 
-def segment_length(resistance):
-    """Drawn length of one of 8 rppd segments that together make `resistance`."""
-    return (resistance / SEGMENTS - HEAD) * W_EFF / RSH
-
-
 def single_length(resistance):
     """Drawn length of one rppd element of `resistance`."""
     return (resistance - HEAD) * W_EFF / RSH
+
+
+def segment_length(resistance):
+    """Drawn length of one of 8 rppd segments that together make `resistance`."""
+    return single_length(resistance / SEGMENTS)
 
 
 def square_side(capacitance):
@@ -211,8 +211,9 @@ def derive(gain1, gbw1, cin1, gain2, gbw2, cin2, excess):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    # Defaults are the loaded figures of int1_loop and int2_loop at tt (schematic), and the
-    # gate capacitance of each input device at its bias, from a small-signal run at tt.
+    # Defaults are the loaded figures of int1_loop and int2_loop at tt (schematic) before the
+    # last passive update, which moved them by under 0.2 dB and 0.2 MHz, and the gate
+    # capacitance of each input device at its bias, from a small-signal run at tt.
     parser.add_argument("--gain1-db", type=float, default=67.3)
     parser.add_argument("--gbw1-mhz", type=float, default=64.4)
     parser.add_argument("--cin1-ff", type=float, default=712.0)
