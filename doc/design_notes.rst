@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the first-cut circuit was built, with its cause and the fix
-that is now in the design. Figures are from schematic simulation at the corner named.
+that is now in the design. Figures are from schematic simulation at the corner named: the
+failing figures from ``signoff sim signoff/orpine_sigma.toml BENCH --corner CORNER`` runs (or
+scratch decks of the same cell) made while designing, and the fixed ones from the CI run of
+commit b659083.
 
 Integrator amplifiers
 ---------------------
