@@ -2,10 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the first-cut circuit was built, with its cause and the fix
-that is now in the design. Figures are from schematic simulation at the corner named: the
-failing figures from ``signoff sim signoff/orpine_sigma.toml BENCH --corner CORNER`` runs (or
-scratch decks of the same cell) made while designing, and the fixed ones from the CI run of
-commit b659083.
+that is now in the design. Figures are from schematic simulation at the corner named, in
+``signoff sim signoff/orpine_sigma.toml BENCH --corner CORNER`` runs or scratch decks of the
+same cell made while designing. The row figures of the design as it stands are those of the CI
+run of commit b659083, given in the README.
 
 Integrator amplifiers
 ---------------------
