@@ -7,8 +7,8 @@ Isw VG1N VG1P dc 0
 
 .control
 set num_threads=1
-save v(X1P) v(X1N) v(VG1P) v(VG1N) v(QP) v(QN) v(VG2P) v(VG2N) v(VCMO) v(xint1.outp) v(xint1.outn)
-+ i(v.xint1.vprobep) i(v.xint1.vproben) i(vavdd1) i(vavdd2) i(vavddb) i(vavddd)
+save v(X1P) v(X1N) v(VG1P) v(VG1N) v(QP) v(QN) v(VG2P) v(VG2N) v(VCMO) v(o1p) v(o1n)
++ i(vp1p) i(vp1n) i(vavdd1) i(vavdd2) i(vavddb) i(vavddd)
 
 * operating point
 op
@@ -38,21 +38,21 @@ alter vinp acmag=0
 alter vinn acmag=0
 
 * differential loop, voltage injection
-alter @v.xint1.vprobep[acmag]=1
-alter @v.xint1.vproben[acmag]=1
-alter @v.xint1.vproben[acphase]=180
+alter @vp1p[acmag]=1
+alter @vp1n[acmag]=1
+alter @vp1n[acphase]=180
 ac dec 20 1k 10g
-let tv = -(v(xint1.outp) - v(xint1.outn))/(v(x1p) - v(x1n))
+let tv = -(v(o1p) - v(o1n))/(v(x1p) - v(x1n))
 set dmplot = $curplot
 
 * differential loop, current injection
-alter @v.xint1.vprobep[acmag]=0
-alter @v.xint1.vproben[acmag]=0
-alter @i.xint1.iprobep[acmag]=1
-alter @i.xint1.iproben[acmag]=1
-alter @i.xint1.iproben[acphase]=180
+alter @vp1p[acmag]=0
+alter @vp1n[acmag]=0
+alter @ip1p[acmag]=1
+alter @ip1n[acmag]=1
+alter @ip1n[acphase]=180
 ac dec 20 1k 10g
-let id = i(v.xint1.vprobep) - i(v.xint1.vproben)
+let id = i(vp1p) - i(vp1n)
 let ti = id/(2 - id)
 let tv = {$dmplot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
@@ -65,23 +65,23 @@ let pm_deg = 180 + ph_ugf - 360*floor((ph_ugf + 180)/360)
 print ugf_mhz pm_deg
 
 * common-mode loop, voltage injection
-alter @i.xint1.iprobep[acmag]=0
-alter @i.xint1.iproben[acmag]=0
-alter @v.xint1.vprobep[acmag]=1
-alter @v.xint1.vproben[acmag]=1
-alter @v.xint1.vproben[acphase]=0
+alter @ip1p[acmag]=0
+alter @ip1n[acmag]=0
+alter @vp1p[acmag]=1
+alter @vp1n[acmag]=1
+alter @vp1n[acphase]=0
 ac dec 20 1k 10g
-let tv = -(v(xint1.outp) + v(xint1.outn))/(v(x1p) + v(x1n))
+let tv = -(v(o1p) + v(o1n))/(v(x1p) + v(x1n))
 set cmplot = $curplot
 
 * common-mode loop, current injection
-alter @v.xint1.vprobep[acmag]=0
-alter @v.xint1.vproben[acmag]=0
-alter @i.xint1.iprobep[acmag]=1
-alter @i.xint1.iproben[acmag]=1
-alter @i.xint1.iproben[acphase]=0
+alter @vp1p[acmag]=0
+alter @vp1n[acmag]=0
+alter @ip1p[acmag]=1
+alter @ip1n[acmag]=1
+alter @ip1n[acphase]=0
 ac dec 20 1k 10g
-let ic = i(v.xint1.vprobep) + i(v.xint1.vproben)
+let ic = i(vp1p) + i(vp1n)
 let ti = ic/(2 - ic)
 let tv = {$cmplot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
@@ -93,8 +93,8 @@ meas ac cm_ph_ugf find tph at=cm_ugf_hz
 let cm_ugf_mhz = cm_ugf_hz/1e6
 let cm_pm_deg = 180 + cm_ph_ugf - 360*floor((cm_ph_ugf + 180)/360)
 print cm_ugf_mhz cm_pm_deg
-alter @i.xint1.iprobep[acmag]=0
-alter @i.xint1.iproben[acmag]=0
+alter @ip1p[acmag]=0
+alter @ip1n[acmag]=0
 
 * Swing: the servo turns Isw into 0.1 V of differential x1 per uA. The swing is
 * half the differential x1 at which the incremental OTA gain has fallen 6 dB

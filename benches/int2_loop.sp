@@ -7,8 +7,8 @@ Isw VG2N VG2P dc 0
 
 .control
 set num_threads=1
-save v(X1P) v(X1N) v(VG1P) v(VG1N) v(QP) v(QN) v(VG2P) v(VG2N) v(VCMO) v(xint2.outp) v(xint2.outn)
-+ i(v.xint2.vprobep) i(v.xint2.vproben) i(vavdd1) i(vavdd2) i(vavddb) i(vavddd)
+save v(X1P) v(X1N) v(VG1P) v(VG1N) v(QP) v(QN) v(VG2P) v(VG2N) v(VCMO) v(o2p) v(o2n)
++ i(vp2p) i(vp2n) i(vavdd1) i(vavdd2) i(vavddb) i(vavddd)
 
 * operating point
 op
@@ -38,21 +38,21 @@ alter vinp acmag=0
 alter vinn acmag=0
 
 * differential loop, voltage injection
-alter @v.xint2.vprobep[acmag]=1
-alter @v.xint2.vproben[acmag]=1
-alter @v.xint2.vproben[acphase]=180
+alter @vp2p[acmag]=1
+alter @vp2n[acmag]=1
+alter @vp2n[acphase]=180
 ac dec 20 1k 10g
-let tv = -(v(xint2.outp) - v(xint2.outn))/(v(qp) - v(qn))
+let tv = -(v(o2p) - v(o2n))/(v(qp) - v(qn))
 set dmplot = $curplot
 
 * differential loop, current injection
-alter @v.xint2.vprobep[acmag]=0
-alter @v.xint2.vproben[acmag]=0
-alter @i.xint2.iprobep[acmag]=1
-alter @i.xint2.iproben[acmag]=1
-alter @i.xint2.iproben[acphase]=180
+alter @vp2p[acmag]=0
+alter @vp2n[acmag]=0
+alter @ip2p[acmag]=1
+alter @ip2n[acmag]=1
+alter @ip2n[acphase]=180
 ac dec 20 1k 10g
-let id = i(v.xint2.vprobep) - i(v.xint2.vproben)
+let id = i(vp2p) - i(vp2n)
 let ti = id/(2 - id)
 let tv = {$dmplot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
@@ -65,23 +65,23 @@ let pm_deg = 180 + ph_ugf - 360*floor((ph_ugf + 180)/360)
 print ugf_mhz pm_deg
 
 * common-mode loop, voltage injection
-alter @i.xint2.iprobep[acmag]=0
-alter @i.xint2.iproben[acmag]=0
-alter @v.xint2.vprobep[acmag]=1
-alter @v.xint2.vproben[acmag]=1
-alter @v.xint2.vproben[acphase]=0
+alter @ip2p[acmag]=0
+alter @ip2n[acmag]=0
+alter @vp2p[acmag]=1
+alter @vp2n[acmag]=1
+alter @vp2n[acphase]=0
 ac dec 20 1k 10g
-let tv = -(v(xint2.outp) + v(xint2.outn))/(v(qp) + v(qn))
+let tv = -(v(o2p) + v(o2n))/(v(qp) + v(qn))
 set cmplot = $curplot
 
 * common-mode loop, current injection
-alter @v.xint2.vprobep[acmag]=0
-alter @v.xint2.vproben[acmag]=0
-alter @i.xint2.iprobep[acmag]=1
-alter @i.xint2.iproben[acmag]=1
-alter @i.xint2.iproben[acphase]=0
+alter @vp2p[acmag]=0
+alter @vp2n[acmag]=0
+alter @ip2p[acmag]=1
+alter @ip2n[acmag]=1
+alter @ip2n[acphase]=0
 ac dec 20 1k 10g
-let ic = i(v.xint2.vprobep) + i(v.xint2.vproben)
+let ic = i(vp2p) + i(vp2n)
 let ti = ic/(2 - ic)
 let tv = {$cmplot}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
@@ -93,8 +93,8 @@ meas ac cm_ph_ugf find tph at=cm_ugf_hz
 let cm_ugf_mhz = cm_ugf_hz/1e6
 let cm_pm_deg = 180 + cm_ph_ugf - 360*floor((cm_ph_ugf + 180)/360)
 print cm_ugf_mhz cm_pm_deg
-alter @i.xint2.iprobep[acmag]=0
-alter @i.xint2.iproben[acmag]=0
+alter @ip2p[acmag]=0
+alter @ip2n[acmag]=0
 
 * Swing: the servo turns Isw into 0.1 V of differential q per uA. The swing is
 * half the differential q at which the incremental OTA gain has fallen 6 dB

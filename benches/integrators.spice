@@ -23,8 +23,20 @@ Rsn ins_n INN 1k
 * integrators, running
 Vrst RST_H 0 0
 Vrstb RSTB_H 0 {vdd}
-Xint1 INP INN VG1P VG1N X1P X1N RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD1 0 int1
-Xint2 X1P X1N VG2P VG2N QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD2 0 int2
+Xint1 INP INN VG1P VG1N O1P O1N X1P X1N RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD1 0 int1
+Xint2 X1P X1N VG2P VG2N O2P O2N QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD2 0 int2
+
+* loop-gain probes where each OTA's outputs join its integrator's output
+* All four sources of each pair are zero in operation. The loop benches set their
+* AC values to break one loop between the amplifier and everything it drives.
+Vp1p X1P O1P dc 0
+Vp1n X1N O1N dc 0
+Ip1p 0 X1P dc 0
+Ip1n 0 X1N dc 0
+Vp2p QP O2P dc 0
+Vp2n QN O2N dc 0
+Ip2p 0 QP dc 0
+Ip2n 0 QN dc 0
 XCMP QP QN CK PD_H CP CN AVDD2 0 comp_sa
 Vck CK 0 0
 

@@ -59,15 +59,15 @@ RDB DB_SRC DB 1k
 * copy A
 XRETA DA CKD CKDB 0 RLSB_H VA VAB AVDD 0 dff_ms
 XDACA VA VAB CKD CKDB RLS_H RLSB_H PDB_H PD_H VREFP VREFN VG1AP VG1AN VG2AP VG2AN AVDD 0 fir_dac
-XINT1A INAP INAN VG1AP VG1AN X1AP X1AN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int1
-XINT2A X1AP X1AN VG2AP VG2AN QAP QAN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int2
+XINT1A INAP INAN VG1AP VG1AN X1AP X1AN X1AP X1AN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int1
+XINT2A X1AP X1AN VG2AP VG2AN QAP QAN QAP QAN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int2
 XCMPA QAP QAN CK PD_H CAP CAN AVDD 0 comp_sa
 
 * copy B
 XRETB DB CKD CKDB 0 RLSB_H VB VBB AVDD 0 dff_ms
 XDACB VB VBB CKD CKDB RLS_H RLSB_H PDB_H PD_H VREFP VREFN VG1BP VG1BN VG2BP VG2BN AVDD 0 fir_dac
-XINT1B INBP INBN VG1BP VG1BN X1BP X1BN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int1
-XINT2B X1BP X1BN VG2BP VG2BN QBP QBN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int2
+XINT1B INBP INBN VG1BP VG1BN X1BP X1BN X1BP X1BN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int1
+XINT2B X1BP X1BN VG2BP VG2BN QBP QBN QBP QBN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD 0 int2
 XCMPB QBP QBN CK PD_H CBP CBN AVDD 0 comp_sa
 
 .csparam period_s={period}

@@ -1,6 +1,6 @@
 * First integrator
 
-.subckt int1 INP INN VGP VGN X1P X1N RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
+.subckt int1 INP INN VGP VGN OUTP OUTN X1P X1N RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
 
 * input resistors
 XRinp INP VGP AVSS rppd w=0.5e-6 l=245.88e-6 b=0
@@ -9,14 +9,6 @@ XRinn INN VGN AVSS rppd w=0.5e-6 l=245.88e-6 b=0
 * amplifier and common-mode feedback
 Xota VGP VGN OUTP OUTN CMC VBN VCN VCP VBP AVDD AVSS ota_tc
 Xcmfb X1P X1N VCMO CMC VBN AVDD AVSS cmfb_rd
-
-* loop-gain probe points
-* Both sources are zero in operation. The loop benches set their AC values to
-* break the loop between the amplifier and everything it drives.
-Vprobep X1P OUTP dc 0
-Vproben X1N OUTN dc 0
-Iprobep AVSS X1P dc 0
-Iproben AVSS X1N dc 0
 
 * integrating capacitors, 4.3 pF
 XC1p VGP X1N cap_cmim w=53.49e-6 l=53.49e-6
@@ -29,6 +21,7 @@ XSnn VGN RST_H X1P AVSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSpn VGN RSTB_H X1P AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 
 * wire load estimate
+* OUTP and X1P are one net, joined one level up. The loop benches break it there.
 Cwop X1P AVSS 10f
 Cwon X1N AVSS 10f
 Cwgp VGP AVSS 5f

@@ -1,6 +1,6 @@
 * Second integrator and feed-forward sum
 
-.subckt int2 X1P X1N VGP VGN QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
+.subckt int2 X1P X1N VGP VGN OUTP OUTN QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
 
 * R2, 1.253 Mohm in eight segments
 XR2pa X1P r2p1 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
@@ -28,14 +28,6 @@ XCffn X1N VGN cap_cmim w=22.31e-6 l=22.31e-6
 Xota VGP VGN OUTP OUTN CMC VBN VCN VCP VBP AVDD AVSS ota_tc2
 Xcmfb QP QN VCMO CMC VBN AVDD AVSS cmfb_rd
 
-* loop-gain probe points
-* Both sources are zero in operation. The loop benches set their AC values to
-* break the loop between the amplifier and everything it drives.
-Vprobep QP OUTP dc 0
-Vproben QN OUTN dc 0
-Iprobep AVSS QP dc 0
-Iproben AVSS QN dc 0
-
 * integrating capacitors, 1.0 pF
 XC2p VGP QN cap_cmim w=25.77e-6 l=25.77e-6
 XC2n VGN QP cap_cmim w=25.77e-6 l=25.77e-6
@@ -47,6 +39,7 @@ XSnn VGN RST_H QP AVSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSpn VGN RSTB_H QP AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 
 * wire load estimate
+* OUTP and QP are one net, joined one level up. The loop benches break it there.
 Cwop QP AVSS 10f
 Cwon QN AVSS 10f
 Cwgp VGP AVSS 5f

@@ -17,8 +17,9 @@ XRLSUP RLS RLS_H RLSB_H DVDD AVDD AVSS lvl_up
 XCLK CLK PD_H PDB_H CK CKD CKDB AVDD AVSS DVDD DVSS clk_gen
 
 * loop filter, held in reset until release
-XINT1 INP INN VG1P VG1N X1P X1N RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD AVSS int1
-XINT2 X1P X1N VG2P VG2N QP QN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD AVSS int2
+* Each integrator's OTA outputs join its output net here.
+XINT1 INP INN VG1P VG1N X1P X1N X1P X1N RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD AVSS int1
+XINT2 X1P X1N VG2P VG2N QP QN QP QN RLSB_H RLS_H VBN VCN VCP VBP VCMO AVDD AVSS int2
 
 * quantiser and retiming, set to +1 until release
 XCMP QP QN CK PD_H CMP CMPB AVDD AVSS comp_sa
