@@ -37,13 +37,25 @@ print gbw_mhz
 alter vinp acmag=0
 alter vinn acmag=0
 
+* Write each injection run's probes for orpine.loop, which takes the margins
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
 * differential loop, voltage injection
 alter @vp2p[acmag]=1
 alter @vp2n[acmag]=1
 alter @vp2n[acphase]=180
 ac dec 20 1k 10g
-let tv = -(v(o2p) - v(o2n))/(v(qp) - v(qn))
-set dmplot = $curplot
+let op_re = real(v(o2p))
+let op_im = imag(v(o2p))
+let on_re = real(v(o2n))
+let on_im = imag(v(o2n))
+let xp_re = real(v(qp))
+let xp_im = imag(v(qp))
+let xn_re = real(v(qn))
+let xn_im = imag(v(qn))
+wrdata loop_dm_v.dat op_re op_im on_re on_im xp_re xp_im xn_re xn_im
 
 * differential loop, current injection
 alter @vp2p[acmag]=0
@@ -52,17 +64,11 @@ alter @ip2p[acmag]=1
 alter @ip2n[acmag]=1
 alter @ip2n[acphase]=180
 ac dec 20 1k 10g
-let id = i(vp2p) - i(vp2n)
-let ti = id/(2 - id)
-let tv = {$dmplot}.tv
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_hz when tdb=0 cross=last
-meas ac ph_ugf find tph at=ugf_hz
-let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 + ph_ugf - 360*floor((ph_ugf + 180)/360)
-print ugf_mhz pm_deg
+let ip_re = real(i(vp2p))
+let ip_im = imag(i(vp2p))
+let in_re = real(i(vp2n))
+let in_im = imag(i(vp2n))
+wrdata loop_dm_i.dat ip_re ip_im in_re in_im
 
 * common-mode loop, voltage injection
 alter @ip2p[acmag]=0
@@ -71,8 +77,15 @@ alter @vp2p[acmag]=1
 alter @vp2n[acmag]=1
 alter @vp2n[acphase]=0
 ac dec 20 1k 10g
-let tv = -(v(o2p) + v(o2n))/(v(qp) + v(qn))
-set cmplot = $curplot
+let op_re = real(v(o2p))
+let op_im = imag(v(o2p))
+let on_re = real(v(o2n))
+let on_im = imag(v(o2n))
+let xp_re = real(v(qp))
+let xp_im = imag(v(qp))
+let xn_re = real(v(qn))
+let xn_im = imag(v(qn))
+wrdata loop_cm_v.dat op_re op_im on_re on_im xp_re xp_im xn_re xn_im
 
 * common-mode loop, current injection
 alter @vp2p[acmag]=0
@@ -81,18 +94,11 @@ alter @ip2p[acmag]=1
 alter @ip2n[acmag]=1
 alter @ip2n[acphase]=0
 ac dec 20 1k 10g
-let ic = i(vp2p) + i(vp2n)
-let ti = ic/(2 - ic)
-let tv = {$cmplot}.tv
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac cm_gain_db find tdb at=1k
-meas ac cm_ugf_hz when tdb=0 cross=last
-meas ac cm_ph_ugf find tph at=cm_ugf_hz
-let cm_ugf_mhz = cm_ugf_hz/1e6
-let cm_pm_deg = 180 + cm_ph_ugf - 360*floor((cm_ph_ugf + 180)/360)
-print cm_ugf_mhz cm_pm_deg
+let ip_re = real(i(vp2p))
+let ip_im = imag(i(vp2p))
+let in_re = real(i(vp2n))
+let in_im = imag(i(vp2n))
+wrdata loop_cm_i.dat ip_re ip_im in_re in_im
 alter @ip2p[acmag]=0
 alter @ip2n[acmag]=0
 
