@@ -1,5 +1,6 @@
 orpine_sigma power-down current with the clock running
-.include $ROOT/spice/wake_seq.spice
+* the routed sequencer as the kit's standard cells, so its DVDD current counts
+.include $ROOT/spice/wake_seq_cells.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/fir_dac.spice

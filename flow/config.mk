@@ -24,8 +24,11 @@ export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/fastroute.tcl
 
 # Build the clock tree
 # Liberty's fanout limit of 8 binds the tree, so leaves take at most 8 sinks.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The tree runs from the free clock in power-down up to the run gate, so it is
+# built from the smallest buffer and without delay buffers for the gates'
+# latency, which at 3 MHz only cost DVDD current.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+	-distance_between_buffers 100 -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1 -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQ_FLOW_DIR)/post_cts.tcl
 

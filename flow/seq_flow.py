@@ -133,11 +133,11 @@ def main():
     cdl = need(results / "6_final.cdl")
     need(results / "1_2_yosys.v")
 
-    # Check the clock gate kept its latch
+    # Check both clock gates kept their latches
     latches = re.findall(r"^\s*(sg13g2_dl[hl]\w*)\s", netlist.read_text(), re.M)
-    if len(latches) != 1:
-        fail(f"expected one clock-gate latch in {netlist}, found {latches}")
-    print(f"seq_flow: clock-gate latch mapped to {latches[0]}", flush=True)
+    if len(latches) != 2:
+        fail(f"expected two clock-gate latches in {netlist}, found {latches}")
+    print(f"seq_flow: clock-gate latches mapped to {' '.join(latches)}", flush=True)
 
     # Count the routing violations
     violations = route_violations(logs, reports)

@@ -12,10 +12,12 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Leave the asynchronous clear untimed
-# PD and bias-good reach only asynchronous clears; the synchroniser takes
-# their release.
+# PD and bias-good clear the flip-flops, and the synchroniser takes their
+# release. PD also feeds the run latch of the clock gate, which is timed
+# against the low phase of clk like any latch input.
 set_input_delay 0 -clock clk [get_ports {pd bias_good}]
-set_false_path -from [get_ports {pd bias_good}]
+set_false_path -from [get_ports bias_good]
+set_false_path -from [get_ports pd] -to [all_registers -edge_triggered]
 
 # Drive the release switches
 set_output_delay [expr {$clk_period * 0.2}] -clock clk [get_ports {rls ready}]

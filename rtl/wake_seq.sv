@@ -11,6 +11,8 @@ module wake_seq (
 
     localparam int unsigned COUNT = 32;
 
+    logic       run_latched;
+    logic       clk_run;
     logic       clear;
     logic [1:0] sync;
     logic       reset;
@@ -19,10 +21,19 @@ module wake_seq (
     logic       gated_clk;
     logic [$clog2(COUNT)-1:0] count;
 
+    // Stop the clock in power-down
+    // The run enable is latched while clk is low, so a release of PD in the
+    // high phase adds no edge, and the clock tree is quiet in power-down.
+    always_latch
+        if (!clk)
+            run_latched = ~pd;
+
+    assign clk_run = clk & run_latched;
+
     // Synchronise the release of power-down and bias-good
     assign clear = pd | ~bias_good;
 
-    always_ff @(posedge clk or posedge clear)
+    always_ff @(posedge clk_run or posedge clear)
         if (clear)
             sync <= 2'b00;
         else
@@ -36,10 +47,10 @@ module wake_seq (
     assign enable = sync[1] & ~ready;
 
     always_latch
-        if (!clk)
+        if (!clk_run)
             enable_latched = enable;
 
-    assign gated_clk = clk & enable_latched;
+    assign gated_clk = clk_run & enable_latched;
 
     // Count the settling cycles
     always_ff @(posedge gated_clk or posedge reset)
