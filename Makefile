@@ -4,8 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl test coefficients clean
-all: netlist rtl
+.PHONY: all netlist rtl seq_cells test coefficients crossings clean
+all: netlist rtl seq_cells layout int1_schematic int1_sim
 
 netlist: $(NETLISTS)
 
@@ -15,6 +15,15 @@ rtl: build/seq/wake_seq.vvp
 build/seq/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $<
+
+# route the sequencer and write it as standard-cell transistors for mod_pd
+# The committed spice/wake_seq_cells.spice must equal this build ([[rebuilt]]).
+seq_cells: build/seq/wake_seq_cells.spice
+
+build/seq/wake_seq_cells.spice: rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc flow/seq_flow.py flow/seq_spice.py
+	@mkdir -p build/seq
+	SIGNOFF_DIR=$(abspath build/seq/flow) python3 flow/seq_flow.py >build/seq/flow.log 2>&1 || { tail -20 build/seq/flow.log; exit 1; }
+	python3 flow/seq_spice.py build/seq/flow/orfs/results/ihp-sg13g2/wake_seq/base $@
 
 # netlist one leaf cell as a subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -30,5 +39,56 @@ test:
 coefficients:
 	python3 -m orpine.coefficients
 
+# whole circuit at tt from -1 to +1 FS, outside CI, into doc/dc_sweep.rst
+.PHONY: dc_sweep
+dc_sweep: all
+	python3 scripts/dc_sweep.py
+
+# overload wake-up and DVDD loss, whole-circuit rows kept outside CI for its time
+.PHONY: long
+long: all
+	signoff run long/orpine_sigma_long.toml
+
+# block benches at the crossing corners, outside CI, into doc/crossings.rst
+crossings: netlist seq_cells
+	python3 crossings/run_crossings.py --jobs 4
+
 clean:
 	rm -rf build
+
+# first integrator layout, its picture and its LVS schematic
+.PHONY: layout layout_png int1_schematic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl $(abspath build/layout) >build/layout/magic.log 2>&1 </dev/null
+	@grep -q '^wrote ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd source=build/layout/int1_magic.gds -rd target=$@
+
+layout_png: doc/int1_layout.png
+
+doc/int1_layout.png: build/layout/int1.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+int1_schematic: build/int1/int1.spice
+
+build/int1/int1.spice: spice/int1.spice build/xschem/ota_tc.spice build/xschem/cmfb_rd.spice
+	@mkdir -p build/int1
+	cat spice/int1.spice build/xschem/ota_tc.spice build/xschem/cmfb_rd.spice >$@
+
+# simulation netlist of the drawn first integrator, fingers and resistor pieces merged
+# Magic's extraction is made through a copy of the configuration without its extracted key,
+# because signoff refuses a configuration whose extracted netlist is not built yet. Each CMFB
+# divider segment is kept as two elements, because one lumps its body capacitance and moves
+# the common-mode phase margin by 2 degrees.
+.PHONY: int1_sim
+int1_sim: build/int1/int1_sim.spice
+
+build/int1/int1_sim.spice: build/layout/int1.gds build/int1/int1.spice layout/merge_extracted.py signoff/orpine_sigma_int1.toml
+	@mkdir -p build/int1
+	sed '/^extracted = /d' signoff/orpine_sigma_int1.toml >build/int1/int1_extract.toml
+	signoff extract build/int1/int1_extract.toml int1 --out build/int1/extract
+	python3 layout/merge_extracted.py --parts 2 build/extracted/int1.spice build/int1/int1.spice $@

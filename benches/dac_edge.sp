@@ -6,8 +6,11 @@ orpine_sigma DAC tap edge timing against data history
 .param trls={2.5*period}
 .param tstop={(nbits + 0.5)*period}
 
-VAVDD AVDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+* supplies ramp from zero
+* Newton finds no operating point for the clocked latches at tt and ss_cold, so
+* the run starts from all nodes at 0 V like the whole-circuit benches.
+VAVDD AVDD 0 pwl(0 0 0.2u {vdd})
+VDVDD DVDD 0 pwl(0 0 0.2u {dvdd})
 
 * references through 100 ohm
 VREFP REFP_SRC 0 2.0
@@ -79,7 +82,7 @@ CG2N VG2N VGREF 1.75p
 set num_threads=1
 save v(ckd) v(vg1p) v(vg1n) v(xdac.xf0p.n7) v(xdac.xf0n.n7) v(xdac.xf1p.n7) v(xdac.xf1n.n7)
 + v(xdac.xf2p.n7) v(xdac.xf2n.n7) v(xdac.xf3p.n7) v(xdac.xf3n.n7)
-tran 50p $&tstop_s 0 0.25n
+tran 50p $&tstop_s 0 0.25n uic
 
 * differential current of each FIR tap where it enters int1, in uA of the 62.5 kohm end segment
 let i0 = ((v(xdac.xf0p.n7) - v(vg1p)) - (v(xdac.xf0n.n7) - v(vg1n))) / 62.5e-3

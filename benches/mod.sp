@@ -17,14 +17,17 @@ VAVDD AVDD 0 pwl(0 0 0.2u {vdd})
 VDVDD DVDD 0 pwl(0 0 0.2u {dvdd})
 
 * input through 1 kohm a side, 1.5 V common mode
-VINP SRCP 0 {1.5 + vin/2}
-VINN SRCN 0 {1.5 - vin/2}
+* The input and the references ramp with AVDD, as sources made on AVDD do. Applied at
+* full value from the start, they forward-bias the switch wells while AVDD is low, and
+* Newton stopped 86 ns into the ramp.
+VINP SRCP 0 pwl(0 0 0.2u {1.5 + vin/2})
+VINN SRCN 0 pwl(0 0 0.2u {1.5 - vin/2})
 RSP SRCP INP 1k
 RSN SRCN INN 1k
 
 * references through 100 ohm
-VREFP REFP_SRC 0 2.0
-VREFN REFN_SRC 0 1.0
+VREFP REFP_SRC 0 pwl(0 0 0.2u 2.0)
+VREFN REFN_SRC 0 pwl(0 0 0.2u 1.0)
 RRP REFP_SRC VREFP 100
 RRN REFN_SRC VREFN 100
 
@@ -53,7 +56,7 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 
 .control
 set num_threads=1
-save v(bs) v(ready) v(clk) i(vavdd) i(vdvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.qp) v(xdut.qn)
+save v(bs) v(ready) v(clk) i(vavdd) i(vdvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.qp) v(xdut.qn) v(xdut.vcmo)
 tran 0.5n $&tstop_s 0 2n uic
 let iavdd = -i(vavdd)
 let idvdd = -i(vdvdd)
@@ -62,7 +65,7 @@ let q = v(xdut.qp) - v(xdut.qn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata mod.dat v(bs) v(ready) v(clk) iavdd idvdd x1 q
+wrdata mod.dat v(bs) v(ready) v(clk) iavdd idvdd x1 q v(xdut.x1p) v(xdut.x1n) v(xdut.qp) v(xdut.qn) v(xdut.vcmo)
 let period_ns = period_s * 1e9
 let t_pd_us = tpd_s * 1e6
 echo "vin = $&vin_fs" > mod.par

@@ -7,18 +7,24 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ("time", "v(bs)", "v(ready)", "v(clk)", "iavdd", "idvdd", "x1", "q")
-PARAMETERS = ("vin", "period_ns", "t_pd_us", "dvdd")
+COLUMNS = ("time", "v(bs)", "v(ready)", "v(clk)", "iavdd", "idvdd", "x1", "q",
+           "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.qp)", "v(xdut.qn)", "v(xdut.vcmo)")
+PARAMETERS = {
+    "mod": ("vin", "period_ns", "t_pd_us", "dvdd"),
+    "overload": ("vin", "period_ns", "t_pd_us", "dvdd", "vover", "t_step_us"),
+}
 DISCARD = 32
 WINDOW = 256
 BITS = DISCARD + WINDOW
+WAKE_SPAN = 2e-6
+OVERLOAD_CYCLES = 64
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_parameters(path):
+def read_parameters(path, names=PARAMETERS["mod"]):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     found = {}
@@ -32,7 +38,7 @@ def read_parameters(path):
         if name in found:
             raise MeasureError(f"{path.name} line {number}: {name} is given twice")
         found[name] = to_number(value.strip(), f"{path.name} line {number}")
-    if missing := [name for name in PARAMETERS if name not in found]:
+    if missing := [name for name in names if name not in found]:
         raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
     if found["period_ns"] <= 0 or found["dvdd"] <= 0:
         raise MeasureError(f"{path.name}: period_ns and dvdd must be positive")
@@ -118,29 +124,48 @@ def peak(signal):
     return np.max(np.abs(signal))
 
 
-def measure(parameters, record):
-    time, threshold = record["time"], parameters["dvdd"] / 2
-
-    # Find READY
-    ready_rises = crossings(time, record["v(ready)"], threshold)
+def find_ready(record, threshold):
+    ready_rises = crossings(record["time"], record["v(ready)"], threshold)
     if not len(ready_rises):
         raise MeasureError("READY never rises")
-    t_ready = ready_rises[0]
-    print(f"READY rises at {t_ready * 1e6:.4f} us")
+    print(f"READY rises at {ready_rises[0] * 1e6:.4f} us")
+    return ready_rises[0]
 
-    # Sample the bits
+
+def clock_edges(parameters, record, t_ready, after, count):
+    # Take edges after a time, checking their spacing and that READY holds
+    time, threshold = record["time"], parameters["dvdd"] / 2
     edges = crossings(time, record["v(clk)"], threshold)
-    edges = edges[edges > t_ready][:BITS]
-    if len(edges) < BITS:
-        raise MeasureError(f"the record ends at {time[-1] * 1e6:.3f} us after {len(edges)} clock edges past READY, short of {BITS}")
+    edges = edges[edges > after][:count]
+    if len(edges) < count:
+        raise MeasureError(f"the record ends at {time[-1] * 1e6:.3f} us after {len(edges)} clock edges past {after * 1e6:.3f} us, short of {count}")
     spacing = np.diff(edges) / (parameters["period_ns"] * 1e-9)
     if np.any(np.abs(spacing - 1) > 0.02):
         raise MeasureError(f"clock edges after READY are {np.min(spacing):.3f} to {np.max(spacing):.3f} periods apart")
     ready_falls = crossings(time, record["v(ready)"], threshold, rising=False)
     if np.any((ready_falls > t_ready) & (ready_falls <= edges[-1])):
         raise MeasureError("READY falls while converting")
-    bits = bits_at(time, record["v(bs)"], edges, threshold, parameters["dvdd"])
+    return edges
+
+
+def sample_bits(parameters, record, edges):
+    bits = bits_at(record["time"], record["v(bs)"], edges, parameters["dvdd"] / 2, parameters["dvdd"])
     print(f"sampled {len(bits)} bits from {edges[0] * 1e6:.4f} to {edges[-1] * 1e6:.4f} us")
+    return bits
+
+
+def common_mode_error(record, positive, negative, at):
+    common = (record[positive] + record[negative]) / 2 - record["v(xdut.vcmo)"]
+    return abs(np.interp(at, record["time"], common))
+
+
+def measure(parameters, record):
+    time, threshold = record["time"], parameters["dvdd"] / 2
+
+    # Find READY and sample the bits
+    t_ready = find_ready(record, threshold)
+    edges = clock_edges(parameters, record, t_ready, t_ready, BITS)
+    bits = sample_bits(parameters, record, edges)
 
     # Reduce over the converting window
     supply = record["iavdd"] + record["idvdd"]
@@ -153,26 +178,63 @@ def measure(parameters, record):
         "idd_ma": time_mean(span, current) * 1e3,
         "x1_peak_v": peak(window(time, record["x1"], t_ready, edges[-1])[1]),
         "q_peak_v": peak(window(time, record["q"], t_ready, edges[-1])[1]),
+        "x1_cm_err_mv": 1e3 * common_mode_error(record, "v(xdut.x1p)", "v(xdut.x1n)", t_ready),
+        "q_cm_err_mv": 1e3 * common_mode_error(record, "v(xdut.qp)", "v(xdut.qn)", t_ready),
+        "x1_wake_peak_v": peak(window(time, record["x1"], t_ready, t_ready + WAKE_SPAN)[1]),
+        "q_wake_peak_v": peak(window(time, record["q"], t_ready, t_ready + WAKE_SPAN)[1]),
     }
+    return checked(figures)
+
+
+def measure_overload(parameters, record):
+    time, threshold = record["time"], parameters["dvdd"] / 2
+
+    # Count the overloaded cycles between READY and the step
+    t_ready = find_ready(record, threshold)
+    t_step = parameters["t_step_us"] * 1e-6
+    if t_step <= t_ready:
+        raise MeasureError(f"the input steps at {t_step * 1e6:.4f} us, before READY")
+    held = crossings(time, record["v(clk)"], threshold)
+    held = held[(held > t_ready) & (held <= t_step)]
+    if len(held) < OVERLOAD_CYCLES:
+        raise MeasureError(f"the input is held for {len(held)} cycles after READY, short of {OVERLOAD_CYCLES}")
+    print(f"input held at {parameters['vover']:g} FS for {len(held)} cycles")
+
+    # Sample the bits after the step
+    edges = clock_edges(parameters, record, t_ready, t_step, BITS)
+    bits = sample_bits(parameters, record, edges)
+    figures = {
+        "error_pct": 100 * abs(triangular_mean(bits[DISCARD:BITS]) - parameters["vin"]),
+        "overload_cycles": float(len(held)),
+        "x1_peak_v": peak(window(time, record["x1"], t_ready, edges[-1])[1]),
+        "q_peak_v": peak(window(time, record["q"], t_ready, edges[-1])[1]),
+    }
+    return checked(figures)
+
+
+def checked(figures):
     if not all(map(math.isfinite, figures.values())):
         raise MeasureError(f"a figure is not finite: {figures}")
     return figures
 
 
+MEASURES = {"mod": measure, "overload": measure_overload}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m orpine.measure BENCH", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in MEASURES:
+        print(f"usage: python3 -m orpine.measure {{{'|'.join(MEASURES)}}}", file=sys.stderr)
         return 2
     try:
         if not os.environ.get("SIGNOFF_DIR"):
             raise MeasureError("SIGNOFF_DIR is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
         print(f"reading {argv[0]}.par and {argv[0]}.dat in {folder}")
-        parameters = read_parameters(folder / f"{argv[0]}.par")
+        parameters = read_parameters(folder / f"{argv[0]}.par", PARAMETERS[argv[0]])
         record = read_record(folder / f"{argv[0]}.dat")
         print(f"read {len(record['time'])} rows up to {record['time'][-1] * 1e6:.4f} us")
-        figures = measure(parameters, record)
+        figures = MEASURES[argv[0]](parameters, record)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

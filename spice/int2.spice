@@ -26,7 +26,7 @@ XCffn X1N VGN cap_cmim w=22.31e-6 l=22.31e-6
 
 * amplifier and common-mode feedback
 Xota VGP VGN OUTP OUTN CMC VBN VCN VCP VBP AVDD AVSS ota_tc2
-Xcmfb QP QN VCMO CMC VBN AVDD AVSS cmfb_rd
+Xcmfb QP QN VCMO CMC VBN RSTB_H AVDD AVSS cmfb_rd
 
 * integrating capacitors, 1.0 pF
 XC2p VGP QN cap_cmim w=25.77e-6 l=25.77e-6

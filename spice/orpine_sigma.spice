@@ -5,6 +5,11 @@
 * power-down into the analogue domain, asynchronous
 XPDUP PD PD_H PDB_H DVDD AVDD AVSS lvl_up
 
+* DVDD-absent detector
+* With AVDD up and DVDD gone, both shifters would hold their last state on
+* leakage for seconds. The detector forces power-down and clears the release.
+XDET DVDD PDB_H RLS_H AVDD AVSS dvdd_det
+
 * bias and its good flag
 XBIAS PD_H PDB_H BG_H VBN VCN VCP VBP VCMO AVDD AVSS bias_bm
 XBGDN BG_H BG DVDD DVSS lvl_dn

@@ -28,12 +28,22 @@ EXPECTED = {
     "idd_ma": 0.7,
     "x1_peak_v": 0.8,
     "q_peak_v": 0.5,
+    "x1_cm_err_mv": 30.0,
+    "q_cm_err_mv": 45.0,
+    "x1_wake_peak_v": 0.35,
+    "q_wake_peak_v": 0.42,
+}
+OVERLOAD_EXPECTED = {
+    "error_pct": 100 * 2 * 101 / TRIANGLE_SUM,
+    "overload_cycles": 66.0,
+    "x1_peak_v": 0.8,
+    "q_peak_v": 0.5,
 }
 
 
-def run(folder):
+def run(folder, bench="mod"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, "-m", "orpine.measure", "mod"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "orpine.measure", bench], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     print(done.stdout, done.stderr)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
@@ -44,10 +54,22 @@ def figures_of(folder):
     return measure.measure(measure.read_parameters(folder / "mod.par"), measure.read_record(folder / "mod.dat"))
 
 
+def overload_figures_of(folder):
+    parameters = measure.read_parameters(folder / "overload.par", measure.PARAMETERS["overload"])
+    return measure.measure_overload(parameters, measure.read_record(folder / "overload.dat"))
+
+
 @pytest.fixture
 def copy(tmp_path):
     shutil.copy(CASES / "plus_half" / "mod.par", tmp_path)
     shutil.copy(CASES / "plus_half" / "mod.dat", tmp_path)
+    return tmp_path
+
+
+@pytest.fixture
+def overload_copy(tmp_path):
+    shutil.copy(CASES / "overload" / "overload.par", tmp_path)
+    shutil.copy(CASES / "overload" / "overload.dat", tmp_path)
     return tmp_path
 
 
@@ -68,6 +90,46 @@ def test_command_prints_figures():
     code, figures, _ = run(CASES / "plus_half")
     assert code == 0
     assert figures == pytest.approx(EXPECTED, rel=1e-5)
+
+
+def test_overload_figures():
+    found = overload_figures_of(CASES / "overload")
+    for name, value in OVERLOAD_EXPECTED.items():
+        assert found[name] == pytest.approx(value, rel=1e-9, abs=1e-12), name
+
+
+def test_overload_command_prints_figures():
+    code, figures, _ = run(CASES / "overload", "overload")
+    assert code == 0
+    assert figures == pytest.approx(OVERLOAD_EXPECTED, rel=1e-5)
+
+
+def test_overload_reads_bits_after_the_step(overload_copy):
+    # A step one cycle later shifts the window by one bit and drops one held cycle
+    rewrite(overload_copy / "overload.par", lambda lines: [
+        f"t_step_us = {float(line.split('=')[1]) + PERIOD * 1e6:.6f}" if line.startswith("t_step_us") else line
+        for line in lines])
+    found = overload_figures_of(overload_copy)
+    assert found["overload_cycles"] == 67
+    assert found["error_pct"] != pytest.approx(OVERLOAD_EXPECTED["error_pct"], rel=1e-3)
+
+
+def test_common_mode_error_is_taken_at_ready(copy):
+    # Move READY 2 us later, where the synthetic common modes are -0.2 and +0.3 V off
+    record = measure.read_record(copy / "mod.dat")
+    late = record["time"] > 12.0e-6 + 1e-6
+    assert measure.common_mode_error(record, "v(xdut.x1p)", "v(xdut.x1n)", 12.0e-6) == pytest.approx(0.030)
+    assert measure.common_mode_error(record, "v(xdut.qp)", "v(xdut.qn)", 12.0e-6) == pytest.approx(0.045)
+    assert measure.common_mode_error(record, "v(xdut.x1p)", "v(xdut.x1n)", 14.0e-6) == pytest.approx(0.2)
+    assert measure.common_mode_error(record, "v(xdut.qp)", "v(xdut.qn)", 14.0e-6) == pytest.approx(0.3)
+    assert np.any(late)
+
+
+def test_common_mode_error_follows_vcmo(copy):
+    record = measure.read_record(copy / "mod.dat")
+    record["v(xdut.vcmo)"] = record["v(xdut.vcmo)"] + 0.1
+    assert measure.common_mode_error(record, "v(xdut.x1p)", "v(xdut.x1n)", 12.0e-6) == pytest.approx(0.070)
+    assert measure.common_mode_error(record, "v(xdut.qp)", "v(xdut.qn)", 12.0e-6) == pytest.approx(0.145)
 
 
 def test_sign_of_input_matters(copy):
@@ -136,7 +198,7 @@ def test_truncated_record(copy):
 
 def test_cut_last_line(copy):
     rewrite(copy / "mod.dat", lambda lines: lines[:-1] + [lines[-1][:20]])
-    expect_failure(copy, "values, not 8")
+    expect_failure(copy, "values, not 13")
 
 
 @pytest.mark.parametrize("word", ["0.6x", "nan", "inf"])
@@ -148,6 +210,48 @@ def test_garbled_value(copy, word):
 def test_wrong_header(copy):
     rewrite(copy / "mod.dat", lambda lines: [lines[0].replace("v(bs)", "v(bs_d)")] + lines[1:])
     expect_failure(copy, "columns")
+
+
+def test_missing_common_mode_column(copy):
+    rewrite(copy / "mod.dat", lambda lines: [" ".join(line.split()[:-1]) for line in lines])
+    expect_failure(copy, "columns")
+
+
+def test_overload_held_too_short(overload_copy):
+    rewrite(overload_copy / "overload.par", lambda lines: [
+        f"t_step_us = {12.0 + 60 * PERIOD * 1e6:.6f}" if line.startswith("t_step_us") else line for line in lines])
+    code, figures, error = run(overload_copy, "overload")
+    assert code != 0 and not figures
+    assert "short of 64" in error
+
+
+def test_overload_step_before_ready(overload_copy):
+    rewrite(overload_copy / "overload.par", lambda lines: [
+        "t_step_us = 5.0" if line.startswith("t_step_us") else line for line in lines])
+    code, figures, error = run(overload_copy, "overload")
+    assert code != 0 and not figures
+    assert "before READY" in error
+
+
+@pytest.mark.parametrize("name", ["overload.par", "overload.dat"])
+def test_overload_missing_file(overload_copy, name):
+    (overload_copy / name).unlink()
+    code, figures, error = run(overload_copy, "overload")
+    assert code != 0 and not figures
+    assert "missing" in error
+
+
+def test_overload_missing_step(overload_copy):
+    rewrite(overload_copy / "overload.par", lambda lines: [line for line in lines if not line.startswith("t_step_us")])
+    code, figures, error = run(overload_copy, "overload")
+    assert code != 0 and not figures
+    assert "lacks t_step_us" in error
+
+
+def test_unknown_bench(copy):
+    code, figures, error = run(copy, "nobench")
+    assert code != 0 and not figures
+    assert "usage" in error
 
 
 def test_missing_parameter(copy):

@@ -86,10 +86,33 @@ C {lab_pin.sym} 1060 770 0 1 {name=l23t lab=AVDD}
 C {lab_pin.sym} 1020 800 0 0 {name=l23g lab=CMC}
 C {lab_pin.sym} 1060 830 0 1 {name=l23b lab=CMC}
 C {lab_pin.sym} 1060 800 0 1 {name=l23k lab=AVDD}
+T {precharge: in power-down and reset, short the midpoint and the quarter points to the outputs,
+so the divider and its body capacitance start at the output common mode on release} 0 1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1120 0 0 {name=MPM1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 1 {name=l24t lab=mid}
+C {lab_pin.sym} -20 1120 0 0 {name=l24g lab=RSTB_H}
+C {lab_pin.sym} 20 1150 0 1 {name=l24b lab=X1P}
+C {lab_pin.sym} 20 1120 0 1 {name=l24k lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1120 0 0 {name=MPM2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1090 0 1 {name=l25t lab=mid}
+C {lab_pin.sym} 240 1120 0 0 {name=l25g lab=RSTB_H}
+C {lab_pin.sym} 280 1150 0 1 {name=l25b lab=X1N}
+C {lab_pin.sym} 280 1120 0 1 {name=l25k lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1120 0 0 {name=MPQP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1090 0 1 {name=l26t lab=dp4}
+C {lab_pin.sym} 500 1120 0 0 {name=l26g lab=RSTB_H}
+C {lab_pin.sym} 540 1150 0 1 {name=l26b lab=X1P}
+C {lab_pin.sym} 540 1120 0 1 {name=l26k lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1120 0 0 {name=MPQN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1090 0 1 {name=l27t lab=dn4}
+C {lab_pin.sym} 760 1120 0 0 {name=l27g lab=RSTB_H}
+C {lab_pin.sym} 800 1150 0 1 {name=l27b lab=X1N}
+C {lab_pin.sym} 800 1120 0 1 {name=l27k lab=AVDD}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=X1P}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=X1N}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=VCMO}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=CMC}
 C {ipin.sym} -400 -220 0 0 {name=p5 lab=VBN}
+C {ipin.sym} -400 -160 0 0 {name=p8 lab=RSTB_H}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=AVDD}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=AVSS}
