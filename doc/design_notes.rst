@@ -4,8 +4,9 @@ Design notes
 Each entry is a failure met while the first-cut circuit was built, with its cause and the fix
 that is now in the design. Figures are from schematic simulation at the corner named, in
 ``signoff sim signoff/orpine_sigma.toml BENCH --corner CORNER`` runs or scratch decks of the
-same cell made while designing. The row figures of the design as it stands are those of the CI
-run of commit b659083, given in the README.
+same cell made while designing. The row figures of the first cut are those of the CI run of commit
+b659083, and the figures of the present circuit are those of the single runs that the README
+lists.
 
 Integrator amplifiers
 ---------------------
@@ -123,10 +124,111 @@ Loop impulse 22 % short in slope
    the common modes sit at VCMO, checks that they do, and measures at a quarter of the
    reference span.
 
-CMFB start-up slower than the wake-up (open)
-   ``cmfb_rd`` senses the output common mode through 10 Mohm dividers whose midpoint charges
-   from 0 V after power-down. Its rppd body capacitance (about 1.8 pF a side) outweighs the
-   0.6 pF bypass, so x1 and q stay near AVDD for about 20 us after the release and settle
-   within 3 mV only by about 36 us, while READY rises at about 12 us. The midpoint needs a
-   precharge to VCMO in power-down, or a bypass well above the body capacitance. This is
-   listed as ``cmfb_start`` in ``signoff/pending``.
+CMFB start-up slower than the wake-up
+   ``cmfb_rd`` senses the output common mode through 10 Mohm dividers whose rppd body
+   capacitance (about 1.8 pF a side) charged from 0 V after power-down, so x1 and q stayed near
+   AVDD for about 20 us after the release while READY rose at about 12 us. Four PMOS switches on
+   RSTB_H now short the midpoint and the quarter points to the outputs in power-down and reset,
+   so the dividers start at the output common mode. In 15 us runs at -0.5 FS the peaks of x1
+   and q in the first 2 us after READY fell from 1.17 and 0.92 V to 0.62 and 0.55 V at tt.
+
+Common modes off VCMO at READY (open)
+   With the precharge in place, the common modes at READY still sit 51 mV (x1) and 59 mV (q)
+   from VCMO at tt and 83 and 98 mV at ff_hot, against the 50 mV of the own rows. The error is
+   that of the reset state. The reset switches tie each virtual ground to the opposite output,
+   so in reset the OTA inputs sit near 2.0 V instead of 1.5 V, the input pair runs in triode,
+   and the common-mode loop loses gain. Resizing the CMFB loads only moved the error. The fix
+   to try next is a reset that shorts X1P to X1N and VGP to VGN, which leaves every node at its
+   operating common mode on release.
+
+Supplies and power-down
+-----------------------
+
+DVDD lost while AVDD stays up
+   The PD up-shifter kept PD_H low on leakage alone for seconds after DVDD fell, so the bias
+   and both OTAs kept drawing about 0.6 mA and RLS_H stayed latched. ``dvdd_det`` pulls a sense
+   node up through eight long PMOS in series and holds it low with an NMOS gated by DVDD. When
+   DVDD goes, two inverters force PDB_H low and clear RLS_H, 42 to 105 ns after DVDD starts to
+   fall over the corners. It draws 0.09 to 0.23 uA while DVDD is present and 5 to 13 nA while
+   it is absent. ``dvdd_loss`` at tt gave 0.226 uA of AVDD during the loss and READY 36.98
+   cycles after DVDD's return.
+
+Sequencer clock tree in power-down
+   With the routed sequencer on the kit's cells in ``mod_pd``, the power-down current at
+   ff_hot rose to 2.49 uA, of which 2.42 uA was DVDD. A run of the cells alone at ff and 95 C
+   gave 2.28 uA with CLK running and 0.91 uA with CLK stopped, so the free clock tree drew
+   about 1.4 uA. A latch-based gate now stops the clock while PD is high (its run enable is
+   latched while CLK is low, so a release in the high phase adds no edge). Behind that gate
+   the tree's delay buffers for the gates' latency made it worse (2.88 uA), so the tree is
+   built from sg13g2_buf_1 without insertion delay, and the cells alone draw 1.09 uA at ff and
+   95 C with CLK running.
+
+Loop-gain benches
+-----------------
+
+Phase margin that could not fail
+   The benches took the margin as 180 + ph - 360 floor((ph + 180)/360), which lies in [0, 360)
+   for any phase, so a loop with -15 degrees of margin read 345. ``orpine.loop`` now wraps the
+   crossover phase into (-360, 0] and the margin reads in (-180, 180]. The CMFB slip with its
+   bypass capacitors tied to AVSS reads -162 degrees, which the old formula read as 198.
+
+Whole-circuit CPU
+-----------------
+
+Short steps at every delayed-clock edge (open)
+   The 361c3fe deck at tt and +0.5 FS took 3270 s of one core, 9.2 s a clock cycle, with eight
+   other runs on the machine: 492 accepted points a cycle, 24 % rejected, 4.25 Newton
+   iterations a point and 80 % of the time in device evaluation. ngspice sets trtol to 1 for
+   the d_cosim bridges. Raising it with xtrtol stopped the run with 'timestep too small':
+   xtrtol=3 ran 1.36 times faster over the first 3 us but stopped at 4.57 us, xtrtol=7 stopped
+   at 1.96 us, and a 5 ns maximum step stopped 9 ns after the PD release. The stop is the same
+   without the sequencer, with plain R and C in place of rppd, with either solver and with
+   method=trap, so the bridges are not its cause. A bench of lvl_up, clk_gen and the four
+   dff_ms alone shows it in seconds: it needs the flip-flops' latches switching while clk_gen's
+   inverter on its slow RC node passes through its threshold, and it goes away with that RC
+   shorted (260 points a cycle instead of 424). The kit's MOS model has no Newton voltage
+   limiting, which is likely why the step does not recover. A fast-edged delay stage in
+   clk_gen is the fix to try. Until then the CPU a cycle is unchanged and ``ci_time`` stays in
+   ``signoff/pending``.
+
+Whole-circuit run stopping at +-0.75 FS
+   The run stopped 86 ns into the supply ramp at -0.75 and +0.75 FS. The input and references
+   were applied at full value while AVDD was still low, and forward-biased the drain-to-well
+   junctions of the dac_sw and reset-switch PMOS, where Newton failed. The bench sources now
+   ramp with AVDD, as the transceiver's own references do, and both inputs pass the ramp. A
+   real power-up with the references ahead of AVDD would forward-bias the same junctions.
+
+Comparator offset bench
+   A first ramp with the retiming flip-flop clocked took 4.6 minutes for one sample, far too
+   long for 30. The flip-flop's clock is now held so its master stays transparent as the load,
+   and the ramp moves 2 mV a cycle over +-100 mV, about 1 minute a sample. A 10 ns maximum
+   step stopped with 'timestep too small' at the comparator input, so the bench keeps 2 ns.
+
+First integrator layout
+-----------------------
+
+Routing tracks ending on another track
+   A track that ended exactly at another track's centre dropped no via, which left VGP, RST_H
+   and X1P open in LVS. The tracks now extend half their width past their ends.
+
+Input-pair dummies counted as devices
+   Dummies with their gate on AVSS and both sides on the drain counted as extra devices in
+   LVS. Each dummy now has gate, source and drain on the adjacent drain, so LVS drops it.
+
+Shared track lane
+   Two Metal3 tracks on one lane shorted dm to AVSS. Every net now has its own lane.
+
+DRC errors
+   The n-well enclosure of the HV n-tap was 0.6 um where 0.62 is needed (NW.e1), a tie stripe
+   sat 0.2 um from a wide gate strap where 0.22 is needed (M1.e), and two rail ends were 0.2 um
+   apart (M2.b). Magic writes the rppd body without EXTBlock (111/0), so ``layout/extblock.py``
+   adds it around every rppd.
+
+Extracted netlist too slow to simulate
+   Magic's extraction gives every finger its own device, 199 MOS and 194 rppd pieces against
+   the schematic's 20 and 18, and ``int1_loop`` at tt went from 16 s to 3.6 minutes.
+   ``layout/merge_extracted.py`` merges parallel fingers into one device and each CMFB divider
+   segment into two rppd elements, keeping the wiring capacitance. One element a segment put
+   half of each segment's body capacitance at its ends and moved the common-mode margin by
+   2.3 degrees. With two elements every figure of ``int1_loop`` stays within 0.2 dB and 1
+   degree of Magic's netlist, in 2.6 minutes.

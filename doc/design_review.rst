@@ -129,3 +129,79 @@ Second review
      - Not built yet: ``mod_pd`` must run the routed sequencer on the kit's standard-cell
        transistors with CLK toggling.
      - listed in ``signoff/pending`` until the sequencer flow exists
+
+Review of the first landing
+---------------------------
+
+The first landed circuit was read once more, with its netlists, benches and measurement code,
+and run at inputs and modes that no bench covered. Each case is listed with the change it led to
+and the check that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - C1
+     - serious
+     - The CMFB dividers' rppd body capacitance charges from 0 V after power-down, so x1 and q
+       sit near AVDD for about 20 us after release, past READY at about 12 us.
+     - PMOS switches on RSTB_H short the divider midpoint and quarter points to the outputs in
+       power-down and reset. The reset state itself still leaves the common modes 20 to 98 mV
+       from VCMO at READY, because the reset switches tie each virtual ground to the opposite
+       output and the input pair runs in triode. That part is open.
+     - ``mod`` prints ``x1_cm_err_mv``, ``q_cm_err_mv``, ``x1_wake_peak_v`` and
+       ``q_wake_peak_v``; rows ``x1_cm_wake`` and ``q_cm_wake`` at every corner (listed in
+       ``signoff/pending``)
+   * - C2
+     - serious
+     - 4.3 to 9.2 s of one core a clock cycle in the whole-circuit run, 14 such runs in CI.
+     - Not fixed. The cause of the short steps was traced to the CKD edge, where clk_gen's
+       inverter on its slow RC node switches together with the dff_ms latches. The overload and
+       DVDD-loss runs are kept outside CI (``make long``) so that CI adds no whole-circuit run.
+     - ``.ci/run`` prints its wall and CPU time; ``ci_time`` in ``signoff/pending``
+   * - C3
+     - minor
+     - ``dac_edge`` found no operating point at tt and ss_cold.
+     - The bench ramps its supplies from zero and starts from all nodes at 0 V.
+     - stretch row ``dac_edge_spread`` at every corner
+   * - C4
+     - serious
+     - int1 and int2 held ideal probe sources inside the product subcircuits.
+     - Both cells have separate ports for the OTA outputs and for the integrator output, joined
+       in ``orpine_sigma``; the probes sit in ``benches/integrators.spice``.
+     - LVS of the drawn int1 in ``orpine_sigma_int1``; ``int1_alone``, ``int1_loop`` and
+       ``int2_loop``
+   * - C5
+     - serious
+     - The margin formula always gave a value in [0, 360), so -15 degrees read 345.
+     - ``orpine.loop`` wraps the crossover phase into (-360, 0], so a margin reads in
+       (-180, 180].
+     - ``tests/test_loop.py`` with known margins of 60, 20 and -15 degrees in both loop forms;
+       the planted fault ``cmfb_bypass_slip`` reads -162 degrees, which the old formula read as
+       198
+   * - C6
+     - serious
+     - With AVDD up, DVDD lost while converting left PD_H low on leakage for seconds, with 0.6 mA
+       drawn and the release latched.
+     - ``dvdd_det`` on AVDD forces PDB_H low and clears RLS_H within about 100 ns of the loss,
+       and draws about 0.15 uA while DVDD is present (counted in ``mod_pd``).
+     - ``dvdd_loss`` with rows ``dvdd_loss_current`` and ``dvdd_return`` in
+       ``long/orpine_sigma_long.toml``; ``pd_current``
+   * - C7
+     - serious
+     - The whole-circuit run at +-0.75 FS stopped 86 ns into the supply ramp.
+     - The input and references forward-biased the switch wells while AVDD was still low. The
+       bench sources now ramp with AVDD, as the transceiver's own references do.
+     - ``make dc_sweep`` (not run yet, listed in ``signoff/pending``)
+   * - R4
+     - minor
+     - The sequencer ran in d_cosim in ``mod_pd``, so its own current was not counted.
+     - ``mod_pd`` runs the routed sequencer on the kit's standard cells. The first run drew
+       2.4 uA of DVDD at ff_hot, 1.4 uA of it in the clock tree, so the clock is now stopped in
+       power-down by a latch-based gate and the tree is built from the smallest buffer.
+     - row ``pd_current``; ``[[rebuilt]]`` holds ``spice/wake_seq_cells.spice`` equal to the flow

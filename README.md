@@ -28,9 +28,9 @@ to the noise transfer function (1 - z^-1)^2.
 ## Results
 
 The whole circuit converts at every input of the main row at tt, with every analog block as
-transistors and the sequencer in d_cosim. Every figure below is from the schematic (no block is
-drawn yet), at the typical corner, from the CI run of commit b659083 (`.ci/run` on a clean
-clone, 2026-12-23). The limits are the specification's. The other corners of each row are in
+transistors and the sequencer in d_cosim. The first table is from the schematic (no block was
+drawn then), at the typical corner, from the CI run of commit b659083 (`.ci/run` on a clean
+clone, 2026-12-23), on the circuit as it was at that commit. The limits are the specification's. The other corners of each row are in
 the same run's report (`build/signoff/orpine_sigma/report.json`), and every row that is not met
 is listed in `signoff/pending`.
 
@@ -68,6 +68,39 @@ samples at tt), and the whole of `.ci/run` took 53 minutes on eight cores, past 
 aim. On two cores it would take about three and a half hours.
 
 
+### Since that run
+
+The first integrator is now drawn and every bench that holds it simulates its extraction, the
+CMFB dividers are precharged, a DVDD-absent detector forces power-down, and `mod_pd` runs the
+routed sequencer on the kit's standard cells. No CI run of the whole set has finished since
+(see CI time below). The figures measured on the present circuit are from single
+`signoff sim` or `signoff run` runs on the working tree of commit e0fc520 or later:
+
+| row or figure | limit | value | source and run |
+|---|---|---|---|
+| int1 DRC, LVS, fault | 0, match, caught | 0, match, caught | extracted, `signoff run signoff/orpine_sigma_int1.toml` (SIGNOFF PASS) |
+| ota1_pm_drawn (int1_alone) | >= 55 deg | 69.9 (tt), 70.8 (ss_cold), 68.6 (ff_hot) | extracted (Magic's netlist), same run |
+| int1 area | | 66730 um2 | drawn layout, same run |
+| ota1_gain, ota1_pm, ota1_cm_pm at tt | >= 60 dB, 55, 55 deg | 67.16 dB, 70.4, 83.2 deg | extracted int1 (Magic's netlist; the merged netlist that the configuration now simulates gives 67.16 dB, 70.4 and 83.4 deg), `signoff sim ... int1_loop --corner tt` |
+| pd_current at ff_hot, 95 C | <= 2 uA | 1.30 uA (1.12 uA DVDD, 0.17 uA AVDD) | schematic with the routed sequencer, `signoff sim ... mod_pd --corner ff_hot` |
+| ota1_offset, ota2_offset (3-sigma, 30 samples) | <= 4, 50 mV | 2.52, 4.01 mV | extracted int1, `signoff sim ... ota_offset --corner tt` |
+| comp_offset (3-sigma, 30 samples) | <= 100 mV | 58.6 mV (sigma 19.3 mV) | schematic, `signoff sim ... comp_offset --corner tt` |
+| x1 and q common mode at READY | <= 50 mV | 51 and 59 mV at tt, 83 and 98 mV at ff_hot | schematic, 15 us runs at -0.5 FS (not met, listed) |
+| DVDD loss: AVDD current, cycles to READY | <= 2 uA, >= 32 | 0.226 uA, 36.98 | schematic, `dvdd_loss` at tt (outside CI) |
+| dac_edge_spread (stretch) | <= 20 ps | 26 ps at tt | schematic, `signoff sim ... dac_edge --corner tt` |
+
+The budget behind the offset limits is in `doc/dc_error_budget.rst`.
+
+### CI time
+
+The whole-circuit run is the cost of CI. On this machine the 361c3fe deck took 9.2 s of one
+core a clock cycle at tt with eight runs sharing eight cores, 55 minutes a run. Over the first
+14 us the extracted int1 adds 9 % at tt and 16 % at ss_cold. CI makes 14 such runs, so it
+needs about 130 minutes on eight cores and about six hours on two, past its limit of 120. A CI
+attempt on a clean clone of e0fc520 was stopped after 20 minutes for that reason. The cause of
+the short time steps is described in `doc/design_notes.rst` (Whole-circuit CPU), and
+`ci_time` stays in `signoff/pending` until the cut is made.
+
 ## Ports
 
 | port | direction | level | function |
@@ -83,18 +116,24 @@ aim. On two cores it would take about three and a half hours.
 
 ## Running it
 
-You need ngspice, xschem, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit
-under `PDK_ROOT`, and `signoff`, the sign-off tool of this project. `signoff` judges every figure
-against the locked limits in `signoff/orpine_sigma.limits.toml`. Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing row is on the list in
-`signoff/pending`, which CI prints.
+You need ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys and OpenROAD with the flow under
+`FLOW_HOME`, Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
+the sign-off tool of this project. `signoff` judges every figure against the locked limits in
+`signoff/orpine_sigma.limits.toml` and `signoff/orpine_sigma_int1.limits.toml`. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing row is on the
+list in `signoff/pending`, which CI prints.
 
-Build the netlists and the sequencer, then run the whole circuit at the typical corner:
+Build the netlists, the sequencer and its routed netlist, and the first integrator's layout
+with its extraction, then run the whole circuit once at the typical corner and +0.5 FS:
 
 ```
 make all
-signoff sim signoff/orpine_sigma.toml mod --corner tt
+signoff sim signoff/orpine_sigma.toml mod --corner tt --samples 0 --at vin=0.5
 ```
+
+That run takes about 25 to 55 minutes of one core, depending on the machine and on how many
+other runs share it. Without `--samples 0 --at vin=0.5` the command starts all eight runs that
+the rows ask for at tt, the five mismatch samples among them.
 
 Run the tests:
 
@@ -103,18 +142,24 @@ make test
 ```
 
 CI (`.ci/run`) installs what is missing, builds from source, runs `signoff run` on every
-configuration in `signoff/`, runs `make test` and prints `signoff/pending`.
+configuration in `signoff/`, runs `make test`, prints `signoff/pending` and ends with its wall
+and CPU time. Longer runs are make targets outside CI, whose results are recorded in `doc/`:
+`make long` (overload wake-up and DVDD loss, `long/orpine_sigma_long.toml`), `make crossings`
+(block benches at the crossing corners, `doc/crossings.rst`) and `make dc_sweep` (the whole
+circuit at tt from -1 to +1 FS, `doc/dc_sweep.rst`).
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted by `make netlist` |
-| `spice/` | upper levels: `int1`, `int2`, `fir_dac`, the top `orpine_sigma` and the d_cosim wrapper of the sequencer |
+| `spice/` | upper levels: `int1`, `int2`, `fir_dac`, the top `orpine_sigma`, the d_cosim wrapper of the sequencer and its routed netlist on the kit's cells (generated by `flow/seq_spice.py`) |
+| `layout/` | the Magic script that draws int1, the EXTBlock step, the merge of its extraction and its picture |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `tb/` | the sequencer's self-checking Icarus testbench and its runner |
 | `flow/` | the sequencer's run through the kit's OpenROAD flow |
 | `benches/` | ngspice decks run by `signoff` |
-| `orpine/` | the coefficient derivation and the bench measurements |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | the design review and the design notes |
+| `long/`, `crossings/`, `scripts/` | configurations and scripts of the runs kept outside CI |
+| `orpine/` | the coefficient derivation, the bench measurements and the loop-margin code |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the design review, the design notes, the DC error budget and the layout picture |
