@@ -187,9 +187,12 @@ Short steps at every delayed-clock edge (open)
    dff_ms alone shows it in seconds: it needs the flip-flops' latches switching while clk_gen's
    inverter on its slow RC node passes through its threshold, and it goes away with that RC
    shorted (260 points a cycle instead of 424). The kit's MOS model has no Newton voltage
-   limiting, which is likely why the step does not recover. A fast-edged delay stage in
-   clk_gen is the fix to try. Until then the CPU a cycle is unchanged and ``ci_time`` stays in
-   ``signoff/pending``.
+   limiting, which is likely why the step does not recover. A Schmitt-trigger stage in place
+   of clk_gen's first inverter after the RC was tried on a 6 us copy of the tt deck and made it
+   worse: with xtrtol=7 it stopped at 1.80 us (1.31 us without it), and at the default trtol of
+   1 it stopped at 1.64 us, where the unchanged deck runs through. The CPU a cycle is therefore
+   unchanged (7.5 s a cycle over those 6 us with four runs sharing the machine), and
+   ``ci_time`` stays in ``signoff/pending``.
 
 Whole-circuit run stopping at +-0.75 FS
    The run stopped 86 ns into the supply ramp at -0.75 and +0.75 FS. The input and references
