@@ -85,9 +85,9 @@ routed sequencer on the kit's standard cells. No CI run of the whole set has fin
 | pd_current at ff_hot, 95 C | <= 2 uA | 1.30 uA (1.12 uA DVDD, 0.17 uA AVDD) | schematic with the routed sequencer, `signoff sim ... mod_pd --corner ff_hot` |
 | ota1_offset, ota2_offset (3-sigma, 30 samples) | <= 4, 50 mV | 2.52, 4.01 mV | extracted int1, `signoff sim ... ota_offset --corner tt` |
 | comp_offset (3-sigma, 30 samples) | <= 100 mV | 58.6 mV (sigma 19.3 mV) | schematic, `signoff sim ... comp_offset --corner tt` |
-| x1 and q common mode at READY | <= 50 mV | 51 and 59 mV at tt, 83 and 98 mV at ff_hot | schematic, 15 us runs at -0.5 FS (not met, listed) |
+| x1 and q common mode at READY | <= 50 mV | 51 and 59 mV at tt, 83 and 98 mV at ff_hot | schematic, `mod` cut to 15 us after the release at -0.5 FS, run in a scratch copy of the working tree (not met, listed) |
 | DVDD loss: AVDD current, cycles to READY | <= 2 uA, >= 32 | 0.226 uA, 36.98 | schematic, `dvdd_loss` at tt (outside CI) |
-| dac_edge_spread (stretch) | <= 20 ps | 26 ps at tt | schematic, `signoff sim ... dac_edge --corner tt` |
+| dac_edge_spread (stretch) | <= 20 ps | 26 ps at tt | schematic, `signoff sim ... dac_edge --corner tt` in a scratch copy of the working tree; ss_cold and ff_hot not run |
 
 The budget behind the offset limits is in `doc/dc_error_budget.rst`.
 
