@@ -80,7 +80,9 @@ XCMPB QBP QBN CK PD_H CBP CBN AVDD 0 comp_sa
 .control
 set num_threads=1
 save v(ck) v(qap) v(qan) v(qbp) v(qbn) v(x1ap) v(x1an) v(vcmo)
-tran 0.5n $&tstop_s 0 1n uic
+* 2 ns maximum step: against 1 ns at tt, l[1..8] moved by at most 0.015 % and the run took
+* 11 % less CPU (side by side with the release at 40.5 cycles)
+tran 0.5n $&tstop_s 0 2n uic
 
 * the comparator's sampling instant is the CK edge inside the macro
 let tfind = (npulse_n - 0.5) * period_s

@@ -8,7 +8,8 @@ orpine_sigma whole circuit from power-down release, DC input
 .param vin=0.5
 .param period=325.52n
 .param tpd=1u
-.param tstop={tpd + 20u + 292*period}
+.param nafter=292
+.param tstop={tpd + 20u + nafter*period}
 
 * supplies ramp from zero with PD high
 * The run starts from all nodes at 0 V: with mismatch, Newton finds no
@@ -37,6 +38,22 @@ RCLK CLK_SRC CLK 50
 VPD PD_SRC 0 pwl(0 0 0.2u {dvdd} {tpd} {dvdd} {tpd + 1n} 0)
 RPD PD_SRC PD 50
 
+* Time points only: these three sources drive nothing but their own resistors. Their
+* corners are breakpoints, where ngspice lands a step and starts again from a short one.
+* The delayed-clock edges come about 10 ns after each CLK edge and have no breakpoint of
+* their own. With trtol 3 (below) and corners at 7 and 9 ns alone, Newton stopped with
+* 'timestep too small' on the falling delayed-clock edge in the first 5 us at ss_cold, at
+* each input tried. Corners every 2 ns from 7 to 13 ns after each CLK edge hold the step
+* short over those edges.
+VPACE PACE 0 pulse(0 1 7n 2n 2n {period/2 - 4n} {period})
+RPACE PACE 0 1k
+VPACE2 PACE2 0 pulse(0 1 11n 2n 2n {period/2 - 4n} {period})
+RPACE2 PACE2 0 1k
+* A corner every 2 ns over the supply ramp: without it, with a 10 ns maximum step, Newton
+* stopped 109 ns into the ramp at tt with trtol 3 (44 ns with trtol 7).
+VRPACE RPACE 0 pulse(0 1 0 2n 2n 1p 4n 50)
+RRPACE RPACE 0 1k
+
 * outputs loaded as by the next block
 CBS BS 0 50f
 CRDY READY 0 50f
@@ -47,17 +64,33 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 .csparam period_s={period}
 .csparam tpd_s={tpd}
 .csparam tstop_s={tstop}
+.csparam nafter_n={nafter}
 .csparam dvdd_v={dvdd}
 
 * Loosen reltol and use KLU for the whole circuit. At 1e-4 the mod run at tt
 * and +0.5 FS took 59 minutes of one core, and at 1e-3 it gave the same bits.
 * KLU cut a 6 us run from 202 to 156 s.
-.options reltol=1e-3 klu
+* ngspice sets trtol to 1 for the d_cosim bridges; xtrtol=3 sets it to 3, which, with the
+* pacing sources above and a 5 ns maximum step, cut the time points of the first 16 us at
+* tt and +0.5 FS by about a third (doc/design_notes.rst, Whole-circuit CPU).
+.options reltol=1e-3 klu xtrtol=3
 
 .control
 set num_threads=1
 save v(bs) v(ready) v(clk) i(vavdd) i(vdvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.qp) v(xdut.qn) v(xdut.vcmo)
-tran 0.5n $&tstop_s 0 2n uic
+* The rows read 288 cycles after READY. tstop leaves room for READY up to 20 us after
+* the release; the run pauses when READY rises and ends nafter cycles after it. The
+* threshold sits above the bridge's 0.5 DVDD for an unknown level at the start.
+let v_ready_hi = 0.8 * dvdd_v
+stop when v(ready) > $&v_ready_hi
+tran 0.5n $&tstop_s 0 5n uic
+let t_pause = vecmax(time)
+if t_pause < tstop_s - 1n
+  let t_end = t_pause + nafter_n * period_s
+  delete all
+  stop when time > $&t_end
+  resume
+end
 let iavdd = -i(vavdd)
 let idvdd = -i(vdvdd)
 let x1 = v(xdut.x1p) - v(xdut.x1n)

@@ -17,14 +17,16 @@ VAVDD AVDD 0 pwl(0 0 0.2u {vdd})
 VDVDD DVDD 0 pwl(0 0 0.2u {dvdd})
 
 * input at mid-scale through 1 kohm a side
-VINP SRCP 0 1.5
-VINN SRCN 0 1.5
+* The input and the references ramp with AVDD, as in mod: at full value from the start
+* they forward-bias the switch wells while AVDD is low.
+VINP SRCP 0 pwl(0 0 0.2u 1.5)
+VINN SRCN 0 pwl(0 0 0.2u 1.5)
 RSP SRCP INP 1k
 RSN SRCN INN 1k
 
 * references through 100 ohm
-VREFP REFP_SRC 0 2.0
-VREFN REFN_SRC 0 1.0
+VREFP REFP_SRC 0 pwl(0 0 0.2u 2.0)
+VREFN REFN_SRC 0 pwl(0 0 0.2u 1.0)
 RRP REFP_SRC VREFP 100
 RRN REFN_SRC VREFN 100
 
@@ -33,6 +35,12 @@ VCLK CLK_SRC 0 pulse(0 {dvdd} 0 1n 1n {period/2 - 1n} {period})
 RCLK CLK_SRC CLK 50
 VPD PD_SRC 0 pwl(0 0 0.2u {dvdd})
 RPD PD_SRC PD 50
+
+* VPACE only sets time points: a corner every 2 ns over the supply ramp holds the step
+* there near 2 ns. With the 5 ns maximum step from the start, Newton stopped 50 ns into
+* the ramp at tt and 95 C, at the input, with or without the ramped sources.
+VPACE PACE 0 pulse(0 1 0 2n 2n 1p 4n 50)
+RPACE PACE 0 1k
 
 CBS BS 0 50f
 CRDY READY 0 50f

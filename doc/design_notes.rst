@@ -141,6 +141,15 @@ Common modes off VCMO at READY (open)
    to try next is a reset that shorts X1P to X1N and VGP to VGN, which leaves every node at its
    operating common mode on release.
 
+Loop gain low for about 25 us after the release (open)
+   A copy of ``loop_impulse`` at tt with the integrators released 12.2 us after the PD
+   release, in place of 36.6 us, to shorten the bench, gave l1 = 1.785 against 1.999 and a
+   slope of 0.88 a sample against 1.00 (error 11.9 % against 0.63 %), with both common modes
+   within 32 mV of VCMO at the flip in both runs. Something other than the output common
+   modes therefore settles between about 12 and 37 us after the release, while READY rises
+   at 12 us. The bench keeps its 115.5 cycles before the release. The node that settles has
+   not been found yet.
+
 Supplies and power-down
 -----------------------
 
@@ -162,6 +171,19 @@ Sequencer clock tree in power-down
    the tree's delay buffers for the gates' latency made it worse (2.88 uA), so the tree is
    built from sg13g2_buf_1 without insertion delay, and the cells alone draw 1.09 uA at ff and
    95 C with CLK running.
+
+Power-down bench stopping in the supply ramp at tt
+   ``mod_pd`` on a clean checkout of 4ddd33e passed at ss_cold (0.313 uA) and ff_hot
+   (1.299 uA), but at tt and 95 C it stopped with 'timestep too small' 50 ns into the supply
+   ramp, at node INP. The input and the references stood at full value from the start, as
+   they had in ``mod`` before its own stop at +-0.75 FS, and the bench's 5 ns maximum step
+   left Newton too far to go while the switch wells were still low. Ramping the sources with
+   AVDD alone still stopped, at 52.7 ns. The bench now ramps them with AVDD and adds VPACE, a
+   source that only sets time points: a corner every 2 ns over the ramp holds the step there
+   near 2 ns and leaves the 5 ns step for the rest of the run. It passes at all three corners
+   (``signoff sim signoff/orpine_sigma.toml mod_pd --corner tt,ss_cold,ff_hot``, schematic:
+   0.516, 0.313 and 1.299 uA); a 2 ns maximum step over the whole run gave the same 0.516 uA
+   at tt in 289 s against 196 s.
 
 Loop-gain benches
 -----------------
@@ -193,6 +215,92 @@ Short steps at every delayed-clock edge (open)
    1 it stopped at 1.64 us, where the unchanged deck runs through. The CPU a cycle is therefore
    unchanged (7.5 s a cycle over those 6 us with four runs sharing the machine), and
    ``ci_time`` stays in ``signoff/pending``.
+
+   A second round of attempts, each on copies of the tt deck with the netlists of the 4ddd33e
+   working tree, on this machine (eight cores, four to eight runs sharing them):
+
+   - A delay line of six long-channel inverters (L = 2.95 um, the same rising CKD delay of
+     10.1 ns at tt as the RC) in place of the RC let the bench of lvl_up, clk_gen and the four
+     flip-flops run at trtol 7. In the whole circuit it did not hold. With xtrtol=7 the runs at
+     tt stopped with 'timestep too small': with the 5 ns maximum step 36 to 75 ns into the
+     supply ramp at tt and ff_hot, and, with a pacing source that holds the step near 2 ns over
+     the ramp, at 4.56 us (+0.5 FS), 8.14 us (0 FS) and 15.3 us (-0.5 FS), each with a singular
+     matrix on an internal node of an rppd element (r3_cmc) of int1's CMFB divider. With the
+     2 ns step, xtrtol=7 stopped at the same 4.56 us at +0.5 FS and at 10.1 us at 0 FS. The
+     paced deck with the 5 ns step ran 20 us at ss_cold (+0.5 FS) and ff_hot (-0.5 FS), with
+     about 40 % fewer time points than at xtrtol=3, so the gain is there where it runs.
+   - xtrtol=3 with the delay line ran all five cases tried (tt at -0.5, 0 and +0.5 FS, ss_cold
+     at +0.5, ff_hot at -0.5) to 20 us, but with only about 5 % fewer time points a microsecond
+     than the 4ddd33e deck, because at trtol 1 the delay line itself costs 18 % more time
+     points than the RC (14 us at tt and +0.5 FS: 21961 rows and 267 s of CPU against 18545
+     rows and 228 s).
+   - A second run of the deck in the same ngspice session, as a fallback after a stop, is not
+     possible: the d_cosim sequencer cannot be run twice ('This VVP simulation has already run
+     and can not be reused'), and signoff voids a run with any ngspice error anyway.
+   - method=trap stopped at 1.64 us and chgtol=1e-13 at 0.11 us; vntol=1e-5 with abstol=1e-10
+     gave the same 18560 time points and the same CPU within 3 %.
+   - The FIR arms in two rppd pieces in place of eight cut a 14 us run by 9 % (one piece:
+     12 %), three runs side by side. Not taken: each merged arm loses the end resistance of
+     the removed pieces, so the coefficients would have to be derived again and
+     ``loop_impulse`` run to show a move under 0.05 %, for less than a tenth of the CPU.
+
+   The delay line was not kept and the solver settings are unchanged: trtol 1, a 2 ns maximum
+   step, reltol 1e-3. The 4ddd33e deck at tt and +0.5 FS took 2413 s (2098 s of one core, 5.9 s a
+   clock cycle) with four to eight other runs on the machine. ``ci_time`` stays in
+   ``signoff/pending``.
+
+Delayed-clock edges paced, trtol 3
+   A profile of the previous deck (the 4ddd33e netlists, the run ending 292 cycles after
+   READY) at tt and 0 FS, 19.5 us with 20 converting cycles
+   (``signoff sim ... mod --corner tt`` on a scratch copy with ``set rusage``, 2026-12-24):
+   460 accepted points a cycle, 30 % more rejected, 4.2 Newton iterations an accepted point,
+   79 % of the time in loading the devices. Binned by phase in the converting cycles, about
+   145 points a cycle lie in the quiet stretches, held there by the 2 ns maximum step, and
+   about 370 within 20 ns of the four clock edges: about 100 at the CK rise, 120 at the CKD
+   rise and 150 at the two falls, 13 ps apart where the latches regenerate. Trials of 16 us
+   at tt and +0.5 FS (3 us of it converting), five or six runs on the machine at once:
+
+   - the deck as it was: 21484 points, 260 s;
+   - a 5 ns maximum step: stopped at 13.19 us;
+   - breakpoints 7 and 9 ns after each CLK edge from a pacing source, with a 5 or 10 ns
+     maximum step: 17739 and 16816 points, 241 and 234 s (the quiet points are cheap, the
+     edges cost the time); with the 2 ns step: 21933 points, 260 s;
+   - the same pacing with xtrtol=3 and the 2 ns step: 17280 points, 185 s; with xtrtol=2 or
+     reltol=2e-3 and the 10 ns step: 13480 and 13501 points, 175 and 171 s;
+   - xtrtol 3 or 7 with the 10 ns step stopped 109 and 44 ns into the supply ramp; a second
+     pacing source with a corner every 2 ns over the ramp (as in ``mod_pd``) lets it through:
+     xtrtol 2, 3 and 4 then took 175, 162 and 151 s at tt;
+   - at the other corners these stopped: xtrtol 4 with the 5 ns step at ss_cold at each of
+     -0.5, 0 and +0.5 FS and at ff_hot and 0 FS, xtrtol 2 (10 ns step) and 3 (5 ns step) at
+     ss_cold at each input, at ss_cold always on the falling CKD edge, about 3 ns after the
+     last pacing corner, between 1.1 and 13.8 us;
+   - corners every 2 ns from 7 to 13 ns after each CLK edge (two pacing sources), xtrtol=3
+     and the 5 ns step ran the first 16 us at all nine points of the main row (three inputs at
+     three corners).
+
+   That deck is now ``mod``. Full runs at the nine points (``signoff sim
+   signoff/orpine_sigma.toml mod --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.5,0,0.5``
+   on a scratch copy of the working tree, 2026-12-24) all converted, and at tt and +0.5 FS
+   the 288 bits are the same as those of the deck before, with error_pct 0.2907 both ways.
+   Side by side at tt and +0.5 FS over the first 16 us, three runs at once, each on a core of
+   its own (wall time from start to the written record): the 361c3fe deck
+   226 s (21473 points), the previous deck 271 s (21483 points), this deck 203 s (14717
+   points), so 1.34 times less CPU a cycle than the previous deck and 1.11 times less than the
+   361c3fe deck, whose netlist had neither the extracted int1 nor the DVDD detector. The 3x
+   cut is not reached and ``ci_time`` stays in ``signoff/pending``.
+
+Whole-circuit run longer than its rows need
+   ``mod`` ran to 20 us plus 292 cycles after the release whatever the READY time, so at tt,
+   with READY 12.0 us after the release, about 8 us (7 %) of every run came after the last bit
+   that a row reads (the rows read 288 cycles after READY; the run went on for about 316). The
+   run now pauses when READY rises (``stop when``), sets its end 292 cycles later and resumes,
+   so every run has the 292 cycles after READY that the deck was written for, and the windows
+   of the rows are unchanged. It is a shorter run, not a lower CPU a cycle. A pause and resume
+   of the same analysis keeps the d_cosim sequencer running, where a second ``tran`` would not.
+   ``loop_impulse`` now takes a 2 ns maximum step in place of 1 ns: l[1..8] at tt moved by at
+   most 0.015 % (error 0.634 % both ways, schematic with the extracted int1). Two copies with
+   the release moved to 40.5 cycles, run side by side, took 918 and 814 s of CPU (11 % less);
+   the full runs at tt took 2073 s at 1 ns and 1642 s at 2 ns, not side by side.
 
 Whole-circuit run stopping at +-0.75 FS
    The run stopped 86 ns into the supply ramp at -0.75 and +0.75 FS. The input and references

@@ -161,8 +161,15 @@ and the check that now covers it.
      - serious
      - 4.3 to 9.2 s of one core a clock cycle in the whole-circuit run, 14 such runs in CI.
      - Not fixed. The cause of the short steps was traced to the CKD edge, where clk_gen's
-       inverter on its slow RC node switches together with the dff_ms latches. The overload and
-       DVDD-loss runs are kept outside CI (``make long``) so that CI adds no whole-circuit run.
+       inverter on its slow RC node switches together with the dff_ms latches. A delay line of
+       inverters in place of the RC removed that stop but the tt runs at trtol 7 then stopped
+       at a singular matrix inside an rppd element of int1's CMFB divider, and trtol 3 saved
+       about 5 % (``doc/design_notes.rst``, Whole-circuit CPU). Partly met since: pacing
+       sources put corners every 2 ns from 7 to 13 ns after each CLK edge, where the CKD edges
+       come, and the deck runs at trtol 3 with a 5 ns maximum step, the same 288 bits at tt and
+       +0.5 FS, 4.1 s a cycle against 5.5 s for the deck before and 4.6 s for 361c3fe's, side
+       by side; the 3x cut is not reached. The overload and DVDD-loss runs are kept outside CI
+       (``make long``) so that CI adds no whole-circuit run.
      - ``.ci/run`` prints its wall and CPU time; ``ci_time`` in ``signoff/pending``
    * - C3
      - minor

@@ -82,24 +82,42 @@ routed sequencer on the kit's standard cells. No CI run of the whole set has fin
 | ota1_pm_drawn (int1_alone) | >= 55 deg | 69.9 (tt), 70.8 (ss_cold), 68.6 (ff_hot) | extracted (Magic's netlist), same run |
 | int1 area | | 66730 um2 | drawn layout, same run |
 | ota1_gain, ota1_pm, ota1_cm_pm at tt | >= 60 dB, 55, 55 deg | 67.16 dB, 70.4, 83.2 deg | extracted int1 (Magic's netlist; the merged netlist that the configuration now simulates gives 67.16 dB, 70.4 and 83.4 deg), `signoff sim ... int1_loop --corner tt` |
-| pd_current at ff_hot, 95 C | <= 2 uA | 1.30 uA (1.12 uA DVDD, 0.17 uA AVDD) | schematic with the routed sequencer, `signoff sim ... mod_pd --corner ff_hot` |
+| pd_current at 95 C | <= 2 uA | 0.516, 0.313, 1.299 uA at tt, ss_cold, ff_hot (ff_hot: 1.12 uA DVDD, 0.17 uA AVDD) | schematic with the routed sequencer, `signoff sim ... mod_pd --corner tt,ss_cold,ff_hot` on the working tree, 2026-12-24 |
 | ota1_offset, ota2_offset (3-sigma, 30 samples) | <= 4, 50 mV | 2.52, 4.01 mV | extracted int1, `signoff sim ... ota_offset --corner tt` |
 | comp_offset (3-sigma, 30 samples) | <= 100 mV | 58.6 mV (sigma 19.3 mV) | schematic, `signoff sim ... comp_offset --corner tt` |
-| x1 and q common mode at READY | <= 50 mV | 51 and 59 mV at tt, 83 and 98 mV at ff_hot | schematic, `mod` cut to 15 us after the release at -0.5 FS, run in a scratch copy of the working tree (not met, listed) |
+| dc_error (-0.5, 0, +0.5 FS) | <= 1 % FS | tt 0.291, 0.012, 0.291; ss_cold 0.254, 0.000, 0.242; ff_hot 0.351, 0.012, 0.327 % FS | schematic with the extracted int1, `signoff sim signoff/orpine_sigma.toml mod --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.5,0,0.5` on a scratch copy of the working tree, 2026-12-24 (the present deck) |
+| active_current (-0.5, 0, +0.5 FS) | <= 1.0 mA | 0.630, 0.628, 0.630 mA at tt | same runs |
+| wake_time, wake_mean (+0.5 FS) | <= 20 us, <= 2 % FS | 12.02, 12.67, 11.70 us and 0.00 % FS at tt, ss_cold, ff_hot | same runs |
+| x1 and q common mode at READY (+0.5 FS) | <= 50 mV | 51.4 and 58.6 mV at tt, 20.4 and 20.2 mV at ss_cold, 82.7 and 97.9 mV at ff_hot | same runs (not met, listed) |
 | DVDD loss: AVDD current, cycles to READY | <= 2 uA, >= 32 | 0.226 uA, 36.98 | schematic, `dvdd_loss` at tt (outside CI) |
+| loop_impulse | <= 1 % | 0.634 % at tt | schematic with the extracted int1, `signoff sim ... loop_impulse --corner tt` on a clean checkout of 4ddd33e; a copy of that run with the 2 ns step gave 0.634 % too |
 | dac_edge_spread (stretch) | <= 20 ps | 26 ps at tt | schematic, `signoff sim ... dac_edge --corner tt` in a scratch copy of the working tree; ss_cold and ff_hot not run |
 
 The budget behind the offset limits is in `doc/dc_error_budget.rst`.
 
 ### CI time
 
-The whole-circuit run is the cost of CI. On this machine the 361c3fe deck took 9.2 s of one
-core a clock cycle at tt with eight runs sharing eight cores, 55 minutes a run. Over the first
-14 us the extracted int1 adds 9 % at tt and 16 % at ss_cold. CI makes 14 such runs, so it
-needs about 130 minutes on eight cores and about six hours on two, past its limit of 120. A CI
-attempt on a clean clone of e0fc520 was stopped after 20 minutes for that reason. The cause of
-the short time steps is described in `doc/design_notes.rst` (Whole-circuit CPU), and
-`ci_time` stays in `signoff/pending` until the cut is made.
+The whole-circuit run is the cost of CI: `mod` runs 14 times (three inputs at three corners
+and five mismatch samples at tt), each from the supply ramp to 292 cycles after READY. Side by
+side on this machine (eight cores), at tt and +0.5 FS over the first 16 us, three runs at once
+each on a core of its own, the deck of commit 361c3fe took 226 s, 4.6 s a clock cycle; the deck
+before the present one (the 4ddd33e netlists with the extracted int1 and the DVDD detector)
+271 s, 5.5 s a cycle; the present deck 203 s, 4.1 s a cycle. That is 1.34 times less CPU a cycle
+than the deck before it and 1.11 times less than at 361c3fe, short of the 3x cut, so `ci_time`
+stays in `signoff/pending` with the profile. The present deck holds the step short only
+where the delayed-clock edges come (pacing sources with corners 7 to 13 ns after each CLK
+edge) and so runs at trtol 3 with a 5 ns maximum step; ngspice would hold trtol at 1 for the
+d_cosim bridges. At tt and +0.5 FS its 288 bits are those of the deck before it, and
+`doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with its figures. A full run
+at tt and +0.5 FS took 23.8 minutes with eight other whole-circuit runs on the machine, where
+the deck before it took 31.3 minutes with four to nine other runs on the machine (`signoff sim
+signoff/orpine_sigma.toml mod --corner tt --samples 0 --at vin=0.5` on scratch copies of the
+working tree, 2026-12-24). The 14 runs thus need two waves of about 25 minutes on eight cores,
+an estimate of about an hour for all of `.ci/run` on this machine, and about three hours on two
+cores. Two earlier cuts keep every figure in place: each `mod` run ends 292 cycles after READY
+in place of 20 us plus 292 cycles after the release (7 % shorter at tt), and `loop_impulse`
+takes a 2 ns maximum step in place of 1 ns (11 % less CPU, l[1..8] within 0.015 %). `.ci/run`
+prints its own wall and CPU time at the end.
 
 ## Ports
 
@@ -131,8 +149,9 @@ make all
 signoff sim signoff/orpine_sigma.toml mod --corner tt --samples 0 --at vin=0.5
 ```
 
-That run takes about 25 to 55 minutes of one core, depending on the machine and on how many
-other runs share it. Without `--samples 0 --at vin=0.5` the command starts all eight runs that
+That run took 23.8 minutes with the present deck, with eight other runs sharing the
+eight-core machine (a scratch copy of the working tree, 2026-12-24); expect 15 to 45 minutes,
+depending on the machine and on how many other runs share it. Without `--samples 0 --at vin=0.5` the command starts all eight runs that
 the rows ask for at tt, the five mismatch samples among them.
 
 Run the tests:
