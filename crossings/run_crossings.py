@@ -41,7 +41,7 @@ def simulate(bench, corner, out):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (out / f"{bench}_{corner}.log").write_text(text)
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}\S*: (.*)$", done.stdout, re.M)
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}[^:]*: (.*)$", done.stdout, re.M)
     if done.returncode != 0 or not match:
         last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
         print(f"crossings: {bench} at {corner} failed", flush=True)

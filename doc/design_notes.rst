@@ -309,6 +309,26 @@ Whole-circuit run stopping at +-0.75 FS
    ramp with AVDD, as the transceiver's own references do, and both inputs pass the ramp. A
    real power-up with the references ahead of AVDD would forward-bias the same junctions.
 
+DC sweep and crossing tables that read nothing
+   The first ``make dc_sweep`` (nine inputs at once, 30 to 37 minutes a run with nine runs and
+   the crossings sharing the eight cores, 2026-12-24) marked every input failed: it read
+   figures only as "name = value" lines, but ``signoff sim`` prints them on one summary line,
+   and it took the exit code, which is 1 whenever a row misses at that input (x1_cm_wake), as a
+   failed run. It now reads the summary line, calls a run converted when every figure is
+   printed, records the exit code and the wall time in each log, and ``--from-logs`` writes
+   the table from the logs of the last sweep; ``doc/dc_sweep.rst`` was written that way from
+   that sweep, whose logs held no wall time. All nine inputs converted. The error grows with
+   the input, 0.133, 0.291 and 0.448 % FS at 0.25, 0.5 and 0.75 FS of either sign, a gain
+   error of about 0.6 %. At +-1 FS the bitstream is constant over the window, so its error
+   reads 0 only because a constant bitstream equals +-1, and q peaks at 2.4 V: the loop is
+   overloaded at full scale, as a one-bit second-order loop is past its stable input range.
+   ``make crossings`` marked every bias_start and mod_pd run failed, because its pattern
+   for the summary line took no parameter such as ``ramp_us=1.0`` after the corner, and
+   mod_pd stopped with 'unknown subckt dvdd_det', missing from the crossing configuration's
+   cells. With both mended every one of the 25 runs gave its figures, and every row is met
+   at the five crossing corners except the stretch row dac_edge_spread (25 to 31 ps against
+   20).
+
 Comparator offset bench
    A first ramp with the retiming flip-flop clocked took 4.6 minutes for one sample, far too
    long for 30. The flip-flop's clock is now held so its master stays transparent as the load,

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # DC input sweep of the whole circuit
+import argparse
 import re
 import resource
 import subprocess
@@ -15,14 +16,35 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[e
 ERROR_LINE = re.compile(r"too small|\berror\b|measure:|\bfail", re.IGNORECASE)
 
 
+SUMMARY_LINE = re.compile(r"^mod \S+ vin=[^:]*: (.*)$")
+WALL_LINE = re.compile(r"^dc_sweep wall_min = ([0-9.]+)$", re.MULTILINE)
+
+
 def parse_output(text):
+    # Figures as "name = value" lines, or in signoff's summary "mod tt vin=0.5: a=1, b=2"
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) in FIGURES:
             figures[match.group(1)] = float(match.group(2))
+            continue
+        match = SUMMARY_LINE.match(line.strip())
+        if match:
+            for item in match.group(1).split(","):
+                name, equals, value = item.strip().partition("=")
+                if equals and name in FIGURES:
+                    figures[name] = float(value)
     problems = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     return figures, problems
+
+
+def judge_run(vin, text, code, minutes):
+    # A run converted when it printed every figure; signoff sim also exits non-zero when a
+    # row misses at this input (x1_cm_wake, for one), so the exit code is only recorded.
+    figures, problems = parse_output(text)
+    done = all(name in figures for name in FIGURES)
+    return {"vin": vin, "ok": done, "code": code, "figures": figures,
+            "problem": problems[-1] if problems and not done else "", "minutes": minutes}
 
 
 def run_one(vin, root):
@@ -35,13 +57,21 @@ def run_one(vin, root):
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     wall = time.monotonic() - start
     text = result.stdout + result.stderr
+    text += f"\ndc_sweep exit = {result.returncode}\ndc_sweep wall_min = {wall / 60:.1f}\n"
     out.parent.mkdir(parents=True, exist_ok=True)
     (out.parent / f"{label}.log").write_text(text)
-    figures, problems = parse_output(text)
-    done = result.returncode == 0 and all(name in figures for name in FIGURES)
-    print(f"done vin = {label}: {'converted' if done else 'FAILED'} after {wall / 60:.1f} min", flush=True)
-    return {"vin": vin, "ok": done, "code": result.returncode, "figures": figures,
-            "problem": problems[-1] if problems and not done else "", "minutes": wall / 60}
+    row = judge_run(vin, text, result.returncode, wall / 60)
+    print(f"done vin = {label}: {'converted' if row['ok'] else 'FAILED'} after {wall / 60:.1f} min", flush=True)
+    return row
+
+
+def from_log(vin, root):
+    # The row of one input from the log that an earlier sweep left
+    label = f"{vin:+.2f}"
+    text = (root / "build" / "dc_sweep" / f"{label}.log").read_text()
+    wall = WALL_LINE.search(text)
+    code = re.search(r"^dc_sweep exit = (-?[0-9]+)$", text, re.MULTILINE)
+    return judge_run(vin, text, int(code.group(1)) if code else None, float(wall.group(1)) if wall else None)
 
 
 def cell(row, name):
@@ -60,7 +90,8 @@ def write_table(rows, path, cpu_minutes):
         "sample, once for each DC input from -1 to +1 of full scale. A run that stops or",
         "gives no figure is listed as failed, with the last error line of its log.",
         "",
-        "You can repeat it with ``make dc_sweep``, which runs four inputs at once.",
+        "You can repeat it with ``make dc_sweep``, which runs four inputs at once",
+        "(``python3 scripts/dc_sweep.py --jobs N`` runs N).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -72,20 +103,31 @@ def write_table(rows, path, cpu_minutes):
     lines += ["     - wall (min)"]
     for row in rows:
         result = "converted" if row["ok"] else f"failed (exit {row['code']}) {row['problem']}".strip()
+        minutes = "not recorded" if row["minutes"] is None else f"{row['minutes']:.1f}"
         lines.append(f"   * - {row['vin']:+.2f}")
         lines.append(f"     - {result}")
         lines += [f"     - {cell(row, name)}" for name in FIGURES]
-        lines.append(f"     - {row['minutes']:.1f}")
-    lines += ["", f"The sweep used {cpu_minutes:.1f} minutes of CPU in all.", ""]
+        lines.append(f"     - {minutes}")
+    cpu = "not recorded" if cpu_minutes is None else f"{cpu_minutes:.1f} minutes"
+    lines += ["", f"CPU of the whole sweep: {cpu}.", ""]
     path.write_text("\n".join(lines))
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="inputs run at once")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="write the table from the logs in build/dc_sweep, running nothing")
+    arguments = parser.parse_args()
     root = Path(__file__).resolve().parent.parent
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        rows = list(pool.map(lambda vin: run_one(vin, root), INPUTS))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    if arguments.from_logs:
+        rows = [from_log(vin, root) for vin in INPUTS]
+        cpu_minutes = None
+    else:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            rows = list(pool.map(lambda vin: run_one(vin, root), INPUTS))
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
     table = root / "doc" / "dc_sweep.rst"
     write_table(rows, table, cpu_minutes)
     print(f"wrote {table}")

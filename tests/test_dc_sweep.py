@@ -36,3 +36,18 @@ def test_failed_row_is_written(tmp_path):
     assert "   * - -0.25" in text and "   * - +0.50" in text
     with pytest.raises(KeyError):
         dc_sweep.write_table([{"vin": 0.0}], table, 0.0)
+
+
+def test_figures_read_from_the_summary_line():
+    text = ("mod tt vin=0.5: error_pct=0.2907, wake_error_pct=0, ready_us=12.022, idd_ma=0.6303, "
+            "x1_peak_v=0.6186, q_peak_v=0.58412, x1_cm_err_mv=51.431\n"
+            "row x1_cm_wake, missed on the schematic: 51.4312 mV (at most 50) at tt vin=0.5\n")
+    row = dc_sweep.judge_run(0.5, text, 1, 30.0)
+    assert row["ok"] and row["figures"]["error_pct"] == 0.2907 and row["figures"]["q_peak_v"] == 0.58412
+    assert "x1_cm_err_mv" not in row["figures"]
+
+
+def test_run_without_every_figure_fails():
+    text = "mod tt vin=1.0: ready_us=12.0\nmeasure: the record ends at 20.000 us\n"
+    row = dc_sweep.judge_run(1.0, text, 1, None)
+    assert not row["ok"] and row["problem"].startswith("measure:")

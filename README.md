@@ -86,6 +86,9 @@ routed sequencer on the kit's standard cells. No CI run of the whole set has fin
 | ota1_offset, ota2_offset (3-sigma, 30 samples) | <= 4, 50 mV | 2.52, 4.01 mV | extracted int1, `signoff sim ... ota_offset --corner tt` |
 | comp_offset (3-sigma, 30 samples) | <= 100 mV | 58.6 mV (sigma 19.3 mV) | schematic, `signoff sim ... comp_offset --corner tt` |
 | dc_error (-0.5, 0, +0.5 FS) | <= 1 % FS | tt 0.291, 0.012, 0.291; ss_cold 0.254, 0.000, 0.242; ff_hot 0.351, 0.012, 0.327 % FS | schematic with the extracted int1, `signoff sim signoff/orpine_sigma.toml mod --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.5,0,0.5` on a scratch copy of the working tree, 2026-12-24 (the present deck) |
+| dc_error_mismatch (5 samples at 0 FS) | <= 1 % FS | 0.000, 0.024, 0.061, 0.315, 0.024 % FS | schematic with the extracted int1, `signoff sim ... mod --corner tt --samples 5 --at vin=0` on a scratch copy of the working tree, 2026-12-24 |
+| DC sweep, -1 to +1 FS at tt | | all nine inputs converted; error 0.133, 0.291, 0.448 % FS at 0.25, 0.5, 0.75 FS of either sign; overloaded at +-1 FS | schematic, `make dc_sweep`, table in `doc/dc_sweep.rst` |
+| crossing corners (five) | the rows' limits | every row met; dac_edge_spread (stretch) 25 to 31 ps | schematic, `make crossings`, table in `doc/crossings.rst` |
 | active_current (-0.5, 0, +0.5 FS) | <= 1.0 mA | 0.630, 0.628, 0.630 mA at tt | same runs |
 | wake_time, wake_mean (+0.5 FS) | <= 20 us, <= 2 % FS | 12.02, 12.67, 11.70 us and 0.00 % FS at tt, ss_cold, ff_hot | same runs |
 | x1 and q common mode at READY (+0.5 FS) | <= 50 mV | 51.4 and 58.6 mV at tt, 20.4 and 20.2 mV at ss_cold, 82.7 and 97.9 mV at ff_hot | same runs (not met, listed) |
