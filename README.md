@@ -115,9 +115,15 @@ d_cosim bridges. At tt and +0.5 FS its 288 bits are those of the deck before it,
 at tt and +0.5 FS took 23.8 minutes with eight other whole-circuit runs on the machine, where
 the deck before it took 31.3 minutes with four to nine other runs on the machine (`signoff sim
 signoff/orpine_sigma.toml mod --corner tt --samples 0 --at vin=0.5` on scratch copies of the
-working tree, 2026-12-24). The 14 runs thus need two waves of about 25 minutes on eight cores,
-an estimate of about an hour for all of `.ci/run` on this machine, and about three hours on two
-cores. Two earlier cuts keep every figure in place: each `mod` run ends 292 cycles after READY
+working tree, 2026-12-24). `.ci/run` on a clean clone of commit d98a78f with an empty HOME
+took 4491 s of wall time (75 minutes) and 448 minutes of CPU on this eight-core machine
+(2026-12-24): two waves of whole-circuit runs, then `loop_impulse`, which started only when
+the second wave did and ran last. On two cores the same CPU would need about four hours.
+That run ended SIGNOFF FAIL on the planted fault `cmfb_bypass_slip` alone (its build remade
+int1's schematic view from the slipped cell, which then no longer matched int1's layout);
+the fault's build now remakes the library netlists only, and `int2_loop` on a copy with the
+patch applied and `make netlist` run reads ota2_cm_pm -162 degrees at tt. The whole of CI
+was not run again after that change. Two earlier cuts keep every figure in place: each `mod` run ends 292 cycles after READY
 in place of 20 us plus 292 cycles after the release (7 % shorter at tt), and `loop_impulse`
 takes a 2 ns maximum step in place of 1 ns (11 % less CPU, l[1..8] within 0.015 %). `.ci/run`
 prints its own wall and CPU time at the end.
