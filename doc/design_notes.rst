@@ -194,6 +194,15 @@ Phase margin that could not fail
    crossover phase into (-360, 0] and the margin reads in (-180, 180]. The CMFB slip with its
    bypass capacitors tied to AVSS reads -162 degrees, which the old formula read as 198.
 
+Planted CMFB slip stopping every run
+   In the CI run of d98a78f the fault ``cmfb_bypass_slip`` was not caught: its build remade
+   int1's schematic view from the slipped cmfb_rd, which then no longer matched int1's drawn
+   layout (cap_cmim: 4 in the layout, 3 in the schematic), and signoff voided every run that
+   holds int1 before ota2_cm_pm was read. The build now remakes the library netlists only, so
+   the slip reaches int2 and int1 keeps the view that its layout was extracted against. On a
+   copy with the patch applied and ``make netlist`` run, ``int2_loop`` read ota2_cm_pm
+   -162.3 degrees at tt. The whole of CI has not run since that change.
+
 Whole-circuit CPU
 -----------------
 
