@@ -18,6 +18,7 @@ ERROR_LINE = re.compile(r"too small|\berror\b|measure:|\bfail", re.IGNORECASE)
 
 SUMMARY_LINE = re.compile(r"^mod \S+ vin=[^:]*: (.*)$")
 WALL_LINE = re.compile(r"^dc_sweep wall_min = ([0-9.]+)$", re.MULTILINE)
+EXIT_LINE = re.compile(r"^dc_sweep exit = (-?[0-9]+)$", re.MULTILINE)
 
 
 def parse_output(text):
@@ -70,7 +71,7 @@ def from_log(vin, root):
     label = f"{vin:+.2f}"
     text = (root / "build" / "dc_sweep" / f"{label}.log").read_text()
     wall = WALL_LINE.search(text)
-    code = re.search(r"^dc_sweep exit = (-?[0-9]+)$", text, re.MULTILINE)
+    code = EXIT_LINE.search(text)
     return judge_run(vin, text, int(code.group(1)) if code else None, float(wall.group(1)) if wall else None)
 
 
