@@ -75,6 +75,12 @@ R1s f1 0 1
 G1p VG1N 0 f1 0 -10u
 G1n VG1P 0 f1 0 10u
 
+* operating-point guess at the working common modes
+* Without it, at ss_cold, gmin and source stepping failed and the transient op ended
+* with x1 at 2.86 V and the CMFB sense node at 1.77 V, far from a DC solution.
+.nodeset v(X1P)={0.62*vdd} v(X1N)={0.62*vdd} v(O1P)={0.62*vdd} v(O1N)={0.62*vdd}
+.nodeset v(VG1P)=1.5 v(VG1N)=1.5
+
 .control
 set num_threads=1
 save v(X1P) v(X1N) v(VG1P) v(VG1N) v(o1p) v(o1n) v(VCMO) i(vp1p) i(vp1n) i(vavdd)
@@ -86,6 +92,13 @@ let vg1_cm = (v(vg1p) + v(vg1n))/2
 let vcmo = v(vcmo)
 let int1_ua = -i(vavdd)*1e6
 print x1_cm vg1_cm vcmo int1_ua
+
+* refuse a wrong operating point
+let cm_error = abs(x1_cm - vcmo)
+if cm_error > 0.1
+  echo "int1_alone: x1 common mode $&x1_cm V against VCMO $&vcmo V, no loop data written"
+  quit 1
+end
 
 * Write the probes of each injection run for orpine.loop
 set wr_singlescale

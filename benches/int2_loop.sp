@@ -22,6 +22,13 @@ let int2_ua = -i(vavdd2)*1e6
 let bias_ua = -i(vavddb)*1e6
 print x1_cm vg1_cm q_cm vg2_cm vcmo int1_ua int2_ua bias_ua
 
+* refuse a wrong operating point
+let cm_error = max(abs(x1_cm - vcmo), abs(q_cm - vcmo))
+if cm_error > 0.1
+  echo "int2_loop: x1 and q common modes $&x1_cm and $&q_cm V against VCMO $&vcmo V, no loop data written"
+  quit 1
+end
+
 * loaded gain from the input, probes idle
 alter vinp acmag=0.5
 alter vinn acmag=0.5

@@ -6,10 +6,9 @@ orpine_sigma sampled loop impulse response of the filter and both DACs
 .param period=325.52n
 * volts of q per side for l = 1 and a 1 V reference span, as printed by orpine.coefficients
 .param scale=0.15165
-* The CMFB sense dividers leave x1 and q near AVDD for about 30 us after power-up, so the
-* integrators are released, and the bit flipped, only once both sit at VCMO.
-.param trls={115.5*period}
-.param npulse=125
+* release about where the sequencer releases the macro, the flipped bit 9.5 cycles later
+.param trls={37.5*period}
+.param npulse=47
 .param tstop={(npulse + 9)*period}
 
 * supplies ramp from zero

@@ -132,23 +132,32 @@ CMFB start-up slower than the wake-up
    so the dividers start at the output common mode. In 15 us runs at -0.5 FS the peaks of x1
    and q in the first 2 us after READY fell from 1.17 and 0.92 V to 0.62 and 0.55 V at tt.
 
-Common modes off VCMO at READY (open)
-   With the precharge in place, the common modes at READY still sit 51 mV (x1) and 59 mV (q)
-   from VCMO at tt and 83 and 98 mV at ff_hot, against the 50 mV of the own rows. The error is
-   that of the reset state. The reset switches tie each virtual ground to the opposite output,
-   so in reset the OTA inputs sit near 2.0 V instead of 1.5 V, the input pair runs in triode,
-   and the common-mode loop loses gain. Resizing the CMFB loads only moved the error. The fix
-   to try next is a reset that shorts X1P to X1N and VGP to VGN, which leaves every node at its
-   operating common mode on release.
+Common modes off VCMO at READY
+   With the precharge in place, the common modes at READY still sat 51 mV (x1) and 59 mV (q)
+   from VCMO at tt and 83 and 98 mV at ff_hot, against the 50 mV of the own rows. The reset
+   switches tied each virtual ground to the opposite output, so in reset the OTA inputs sat at
+   the output common mode (2.04 V at tt) in place of 1.5 V, the input pair ran in triode, and
+   the common-mode loop lost gain. Resizing the CMFB loads only moved the error. The reset now
+   shorts X1P to X1N and VGP to VGN (QP to QN and int2's virtual grounds in int2). This zeroes
+   the differential charge of each capacitor and leaves every node at its operating common
+   mode, so nothing has to settle on release. In full ``mod`` runs at +0.5 FS with the
+   extracted int1 (``signoff sim ... mod --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.5``
+   on the working tree, 2026-12-24), x1 and q sit 10.9 and 15.1 mV from VCMO at READY at tt,
+   7.4 and 10.4 mV at ss_cold and 28.2 and 40.3 mV at ff_hot, and the error and the bits'
+   figures are those of the runs before the change (0.291, 0.254 and 0.327 % FS). What
+   remains is the static error of the CMFB, whose sense stage has diode loads and a gain near
+   one, so the common mode stays there while converting. Over the 256 cycles after READY the
+   worst common mode, clock feedthrough included, is 21.2 and 27.2 mV at tt and 41.0 and
+   55.7 mV at ff_hot (printed as ``x1_cm_worst_mv`` and ``q_cm_worst_mv``, no row).
 
-Loop gain low for about 25 us after the release (open)
+Loop gain low for about 25 us after the release
    A copy of ``loop_impulse`` at tt with the integrators released 12.2 us after the PD
-   release, in place of 36.6 us, to shorten the bench, gave l1 = 1.785 against 1.999 and a
-   slope of 0.88 a sample against 1.00 (error 11.9 % against 0.63 %), with both common modes
-   within 32 mV of VCMO at the flip in both runs. Something other than the output common
-   modes therefore settles between about 12 and 37 us after the release, while READY rises
-   at 12 us. The bench keeps its 115.5 cycles before the release. The node that settles has
-   not been found yet.
+   release, in place of 36.6 us, gave l1 = 1.785 against 1.999 and a slope of 0.88 a sample
+   against 1.00 (error 11.9 % against 0.63 %). The old reset was the cause, although the node
+   that settled so slowly behind it was not identified: with the new reset the same early
+   release gives l1 = 2.0014 and an error of 0.504 % at tt (scratch copy of the working tree,
+   2026-12-24). The bench now releases at 37.5 cycles,
+   about where the sequencer releases the macro, and runs 56 cycles in place of 134.
 
 Supplies and power-down
 -----------------------
@@ -201,7 +210,14 @@ Planted CMFB slip stopping every run
    holds int1 before ota2_cm_pm was read. The build now remakes the library netlists only, so
    the slip reaches int2 and int1 keeps the view that its layout was extracted against. On a
    copy with the patch applied and ``make netlist`` run, ``int2_loop`` read ota2_cm_pm
-   -162.3 degrees at tt. The whole of CI has not run since that change.
+   -162.3 degrees at tt. The CI run on landing of 470df0c passed, with the fault caught.
+
+Loop bench on a false operating point
+   After the reset switches were redrawn, ``int1_alone`` read 80.9 degrees at ss_cold against
+   70.7 before. Gmin and source stepping had failed and the transient operating point ended
+   with x1 at 2.86 V while the CMFB sense node sat at 1.77 V, which is not a DC solution, and
+   the margin was taken around it. The bench now gives Newton the working common modes as a
+   nodeset and stops without loop data when x1's common mode is more than 0.1 V from VCMO.
 
 Whole-circuit CPU
 -----------------
@@ -372,3 +388,12 @@ Extracted netlist too slow to simulate
    half of each segment's body capacitance at its ends and moved the common-mode margin by
    2.3 degrees. With two elements every figure of ``int1_loop`` stays within 0.2 dB and 1
    degree of Magic's netlist, in 2.6 minutes.
+
+Reset switches rerouted
+   With the new reset, the virtual-ground switch stands on the left and the output switch on
+   the right, so VGN and X1N each cross the core on one Metal4 track. The extracted wiring
+   capacitance is now 96.2 fF on VGP against 102.6 fF on VGN and 64.8 fF on X1P against 77.8 fF
+   on X1N, where the old layout matched within 1 fF. The 6 fF on a virtual ground is 0.15 % of
+   C1 and the 13 fF on an output 1 % of its load, and neither sets a coefficient, so the
+   tracks were left as drawn. DRC is clean and LVS matches (``signoff run
+   signoff/orpine_sigma_int1.toml``).

@@ -151,12 +151,13 @@ and the check that now covers it.
      - The CMFB dividers' rppd body capacitance charges from 0 V after power-down, so x1 and q
        sit near AVDD for about 20 us after release, past READY at about 12 us.
      - PMOS switches on RSTB_H short the divider midpoint and quarter points to the outputs in
-       power-down and reset. The reset state itself still leaves the common modes 20 to 98 mV
-       from VCMO at READY, because the reset switches tie each virtual ground to the opposite
-       output and the input pair runs in triode. That part is open.
+       power-down and reset. The reset state itself still left the common modes 20 to 98 mV
+       from VCMO at READY, because the reset switches tied each virtual ground to the opposite
+       output and the input pair ran in triode. The reset now shorts the two outputs together
+       and the two virtual grounds together, so every node keeps its operating common mode.
      - ``mod`` prints ``x1_cm_err_mv``, ``q_cm_err_mv``, ``x1_wake_peak_v`` and
-       ``q_wake_peak_v``; rows ``x1_cm_wake`` and ``q_cm_wake`` at every corner (listed in
-       ``signoff/pending``)
+       ``q_wake_peak_v``; rows ``x1_cm_wake`` and ``q_cm_wake`` at every corner (7.4 to 28.2
+       and 10.4 to 40.3 mV)
    * - C2
      - serious
      - 4.3 to 9.2 s of one core a clock cycle in the whole-circuit run, 14 such runs in CI.
@@ -204,7 +205,7 @@ and the check that now covers it.
      - The whole-circuit run at +-0.75 FS stopped 86 ns into the supply ramp.
      - The input and references forward-biased the switch wells while AVDD was still low. The
        bench sources now ramp with AVDD, as the transceiver's own references do.
-     - ``make dc_sweep`` (not run yet, listed in ``signoff/pending``)
+     - ``make dc_sweep``: all nine inputs from -1 to +1 FS converted (``doc/dc_sweep.rst``)
    * - R4
      - minor
      - The sequencer ran in d_cosim in ``mod_pd``, so its own current was not counted.
@@ -212,3 +213,75 @@ and the check that now covers it.
        2.4 uA of DVDD at ff_hot, 1.4 uA of it in the clock tree, so the clock is now stopped in
        power-down by a latch-based gate and the tree is built from the smallest buffer.
      - row ``pd_current``; ``[[rebuilt]]`` holds ``spice/wake_seq_cells.spice`` equal to the flow
+
+Review of the changed plan
+--------------------------
+
+The reset, the CMFB precharge, the DVDD-absent detector and the release on a CLK edge changed
+the plan, so one more reader, given only the requirements, the plan and those changes, worked
+their cases by hand and with small behavioural loop scripts, without transistor simulation.
+Each case was then run on the circuit as built where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix or finding
+     - covering test or run
+   * - R3-1
+     - serious
+     - A short PD pulse, or a DVDD dip that trips the detector without clearing the 1.2 V
+       flip-flops, resets the AVDD side but might leave the sequencer released with READY
+       high, so that the loop restarts on an unsettled bias.
+     - No change. PD and a low bias-good clear the sequencer's synchroniser asynchronously, so
+       no clock edge is needed to see a pulse. In a DVDD dip the down-shifted bias-good falls
+       with DVDD and clears it the same way. With DVDD at 0.5 V for 300 ns at tt, READY fell
+       45 ns after DVDD began to fall, PD_H rose and RLS_H cleared, and READY rose again 37.8
+       cycles after DVDD's return.
+     - ``seq_bench`` cases ``pd_glitch`` (200 ps), ``pd_glitch_fall`` and random pulses from
+       10 ps; a scratch copy of ``dvdd_loss`` with the dip, at tt only
+   * - R3-2
+     - minor
+     - The precharge switches inject charge onto the CMFB sense nodes at READY, estimated to
+       pull the outputs 7 to 14 mV below VCMO for about 6 us, after the instant that the rows
+       read.
+     - ``mod`` also prints the worst common-mode error over the 256 cycles after READY. At
+       ff_hot it is 41.0 mV (x1) and 55.7 mV (q) against 28.2 and 40.3 mV at READY; most of it
+       is the CMFB's static error of 34 and 45 mV while converting, with clock feedthrough on
+       top. No dummy switch was added.
+     - ``x1_cm_worst_mv`` and ``q_cm_worst_mv`` in ``mod`` at every corner (printed, no row)
+   * - R3-3
+     - minor
+     - In power-down q has no DC path, so leakage may leave it near either rail, and no bench
+       woke from near AVDD.
+     - No change. A scratch copy of ``mod`` at ff_hot pulled QP and QN to 3.8 V with 20 uA
+       while PD was high; q was within 48 mV of VCMO 2 us after the release, and at READY its
+       common mode was 41.4 mV from VCMO against 40.3 mV without the pull. The ramp-started
+       runs cover the start from 0 V.
+     - scratch run of ``mod`` at ff_hot, +0.5 FS; the ``mod`` runs from all nodes at 0 V
+   * - R3-4
+     - minor
+     - In reset the common-mode loop runs with the divider shorted to the outputs, a loop that
+       ``ota1_cm_pm`` and ``ota2_cm_pm`` do not measure, for the whole 11 us of reset.
+     - Measured on int1 alone. A scratch copy of ``int1_alone`` with RST_H asserted and the
+       probes driven in common mode gives 77.5, 78.5 and 76.4 degrees at tt, ss_cold and
+       ff_hot on the extracted int1, against 83.3, 84.2 and 82.3 released (``int1_loop``).
+       With RST_H asserted the two-integrator loop benches found no operating point (gmin and
+       source stepping failed), so int2 was not measured; in the ``mod`` runs both common
+       modes stay within 3 to 12 mV peak to peak over the last 6 us of reset at every corner.
+     - scratch run of ``int1_alone``; int2 listed in ``signoff/pending``
+       (``review_reset_cm_loop``)
+   * - R3-5
+     - minor
+     - The release might land inside the delay-line flip-flops' recovery window, since RLS_H
+       and CLKD come through different shifters.
+     - No change. At ss_cold RLSB_H falls 5.4 ns after the CLK edge that releases the macro,
+       and the next CKD rising edge comes 11.7 ns later.
+     - scratch copy of ``mod`` at ss_cold, +0.5 FS, with RLS_H and CKD saved
+
+The reader also noted that R2 is 1.253 Mohm in the netlist against the plan's 1.3 Mohm. The
+netlist value comes from ``orpine.coefficients``, which matches the loop with the kit's rppd
+width and the ladder delays in place of unit scaling.

@@ -246,8 +246,10 @@ strip n 96.2 $yn4 10 2.0 {VBN VBN VBN VBN VBN VBN VBN VBN} [concat $mt AVSS] {VB
 strip n 121.0 $yn4 10 1.0 {mid VCMO VCMO mid} {dm tc CMC tc dm} {mid {t 1} VCMO {b 0}}
 strip n 129.0 [expr {$yn4 + 4}] 6 2.0 {VBN} {AVSS tc} {VBN {t 0}} 1.0
 wire VBN m1 115.8 [expr {$yn4 + 10.3}] 129.0 [expr {$yn4 + 10.6}]
-strip n 66.5 $yn4 2 0.45 {RST_H} {VGP X1N} {RST_H {t 0}} 1.0
-strip n 144.25 $yn4 2 0.45 {RST_H} {X1P VGN} {RST_H {t 0}} 1.0
+# The virtual-ground switch stands on the left and the output switch on the right; their rails
+# run 2.2 um past the diffusion to meet the crossing tracks of VGN and X1N.
+strip n 66.5 $yn4 2 0.45 {RST_H} {VGP VGN} {RST_H {t 0}} 2.2
+strip n 144.25 $yn4 2 0.45 {RST_H} {X1N X1P} {RST_H {t 0}} 2.2
 
 # Input pair, two rows in common centroid with a shorted dummy at each end
 # Row N3 runs ABBA from the left and row N2 the mirror BAAB, so both devices share one centroid.
@@ -296,8 +298,8 @@ strip p 90.2 $yp1 10 0.5 $g16 $r1 {VCP {t 0}}
 strip p 107.0 $yp1 10 0.5 $g16 $r2 {VCP {t 0}}
 wire VCP m1 105.0 [expr {$yp1 + 10.3}] 107.0 [expr {$yp1 + 10.6}]
 strip p 124.8 $yp1 10.5 0.8 {dm CMC} {dm AVDD CMC} {dm {t 0} CMC {t 1}} 2.0
-strip p 66.5 $yp1 2 0.45 {RSTB_H} {VGP X1N} {RSTB_H {t 0}} 1.0
-strip p 144.25 $yp1 2 0.45 {RSTB_H} {X1P VGN} {RSTB_H {t 0}} 1.0
+strip p 66.5 $yp1 2 0.45 {RSTB_H} {VGP VGN} {RSTB_H {t 0}} 2.2
+strip p 144.25 $yp1 2 0.45 {RSTB_H} {X1N X1P} {RSTB_H {t 0}} 2.2
 
 # PMOS loads with the common-mode control fingers at the ends (row P2)
 set g20 [concat {CMC CMC} [lrepeat 16 VBP] {CMC CMC}]
@@ -334,13 +336,17 @@ vtrack VGN 209.25 249.3 251.0
 vtrack VGP 88.0 246.5 262.2
 vtrack VGN 124.0 235.5 251.5
 vtrack VGP 65.9 222.0 285.0
-vtrack VGN 146.1 222.0 285.0
 htrack VGP 250.5 2.75 88.0
 htrack VGN 250.5 124.0 209.25
 vtrack X1N 11.25 [expr {$ynt - 0.1}] 224.5
 vtrack X1P 200.25 [expr {$ypt - 0.1}] 224.5
 vtrack X1N 68.4 222.0 299.5
 vtrack X1P 143.6 222.0 299.5
+# VGN and X1N cross to the reset switches of the other side, one Metal4 track each
+vtrack VGN 69.6 222.0 285.0
+vtrack X1N 142.4 222.0 285.0
+htrack VGN 245.0 69.6 124.0
+htrack X1N 247.0 68.4 142.4
 htrack X1N 224.0 11.25 68.4
 htrack X1P 224.0 143.6 200.25
 htrack X1N 290.0 42.0 68.4

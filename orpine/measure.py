@@ -159,6 +159,11 @@ def common_mode_error(record, positive, negative, at):
     return abs(np.interp(at, record["time"], common))
 
 
+def worst_common_mode_error(record, positive, negative, start, stop):
+    common = (record[positive] + record[negative]) / 2 - record["v(xdut.vcmo)"]
+    return peak(window(record["time"], common, start, stop)[1])
+
+
 def measure(parameters, record):
     time, threshold = record["time"], parameters["dvdd"] / 2
 
@@ -180,6 +185,8 @@ def measure(parameters, record):
         "q_peak_v": peak(window(time, record["q"], t_ready, edges[-1])[1]),
         "x1_cm_err_mv": 1e3 * common_mode_error(record, "v(xdut.x1p)", "v(xdut.x1n)", t_ready),
         "q_cm_err_mv": 1e3 * common_mode_error(record, "v(xdut.qp)", "v(xdut.qn)", t_ready),
+        "x1_cm_worst_mv": 1e3 * worst_common_mode_error(record, "v(xdut.x1p)", "v(xdut.x1n)", t_ready, edges[WINDOW - 1]),
+        "q_cm_worst_mv": 1e3 * worst_common_mode_error(record, "v(xdut.qp)", "v(xdut.qn)", t_ready, edges[WINDOW - 1]),
         "x1_wake_peak_v": peak(window(time, record["x1"], t_ready, t_ready + WAKE_SPAN)[1]),
         "q_wake_peak_v": peak(window(time, record["q"], t_ready, t_ready + WAKE_SPAN)[1]),
     }

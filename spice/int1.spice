@@ -14,10 +14,18 @@ Xcmfb X1P X1N VCMO CMC VBN RSTB_H AVDD AVSS cmfb_rd
 XC1p VGP X1N cap_cmim w=53.49e-6 l=53.49e-6
 XC1n VGN X1P cap_cmim w=53.49e-6 l=53.49e-6
 
-* reset switches across C1
-XSnp VGP RST_H X1N AVSS sg13_hv_nmos w=2u l=0.45u ng=1
-XSpp VGP RSTB_H X1N AVDD sg13_hv_pmos w=2u l=0.45u ng=1
-XSnn VGN RST_H X1P AVSS sg13_hv_nmos w=2u l=0.45u ng=1
-XSpn VGN RSTB_H X1P AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+* reset switches: the outputs shorted together and the virtual grounds shorted together
+* This zeroes the differential charge of both C1 and leaves every node at its operating
+* common mode: the CMFB holds X1P and X1N at VCMO and the resistor networks hold the virtual
+* grounds at theirs. Switches across each C1 would tie the OTA inputs to its output common
+* mode, about 0.5 V above the inputs' own, with the input pair in triode and the CM loop
+* short of gain, so x1 started up to 83 mV off VCMO at READY (ff_hot).
+* 2/0.45 um pairs, 1.4 kohm on at 1.5 V and 2.3 to 4.0 kohm at 2.0 to 2.3 V (tt, 3.3 V, op of
+* the pair alone): under 3 % of R_in in parallel with the FIR taps (62.5 kohm), far under
+* the OTA's output resistance.
+XSgn VGP RST_H VGN AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XSgp VGP RSTB_H VGN AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XSon X1N RST_H X1P AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XSop X1N RSTB_H X1P AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 
 .ends int1

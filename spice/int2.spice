@@ -32,11 +32,18 @@ Xcmfb QP QN VCMO CMC VBN RSTB_H AVDD AVSS cmfb_rd
 XC2p VGP QN cap_cmim w=25.77e-6 l=25.77e-6
 XC2n VGN QP cap_cmim w=25.77e-6 l=25.77e-6
 
-* reset switches across C2
-XSnp VGP RST_H QN AVSS sg13_hv_nmos w=2u l=0.45u ng=1
-XSpp VGP RSTB_H QN AVDD sg13_hv_pmos w=2u l=0.45u ng=1
-XSnn VGN RST_H QP AVSS sg13_hv_nmos w=2u l=0.45u ng=1
-XSpn VGN RSTB_H QP AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+* reset switches: the outputs shorted together and the virtual grounds shorted together
+* This zeroes the differential charge of both C2 and leaves every node at its operating
+* common mode: the CMFB holds QP and QN at VCMO and the resistor networks hold the virtual
+* grounds at theirs. Switches across each C2 would tie the OTA inputs to its output common
+* mode, above the inputs' own, with the input pair in triode and the CM loop short of gain,
+* so q started up to 98 mV off VCMO at READY (ff_hot).
+* 2/0.45 um pairs, 1.4 kohm on at 1.5 V and 2.3 to 4.0 kohm at 2.0 to 2.3 V (tt, 3.3 V, op of
+* the pair alone): under 0.5 % of R2 (1.25 Mohm), far under the OTA's output resistance.
+XSgn VGP RST_H VGN AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XSgp VGP RSTB_H VGN AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XSon QN RST_H QP AVSS sg13_hv_nmos w=2u l=0.45u ng=1
+XSop QN RSTB_H QP AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 
 * wire load estimate
 * OUTP and QP are one net, joined one level up. The loop benches break it there.

@@ -30,6 +30,8 @@ EXPECTED = {
     "q_peak_v": 0.5,
     "x1_cm_err_mv": 30.0,
     "q_cm_err_mv": 45.0,
+    "x1_cm_worst_mv": 200.0,
+    "q_cm_worst_mv": 300.0,
     "x1_wake_peak_v": 0.35,
     "q_wake_peak_v": 0.42,
 }

@@ -61,10 +61,11 @@ def record(stream=None, cycles=CYCLES):
                                  (3, x1, -0.35), (7, x1, 0.7), (4, q, 0.42), (8, q, -0.48)):
         column[np.argmin(np.abs(time - (rising(cycle) + PERIOD / 2 - EDGE)))] = volts
 
-    # Give the common modes a fixed error at READY and a larger one later
+    # Give the common modes a fixed error at READY, a larger one later and the largest after the window
     late = time > T_READY + 1e-6
-    x1_cm = np.where(late, -0.2, X1_CM)
-    q_cm = np.where(late, 0.3, Q_CM)
+    after = time > stop + EDGE + 1e-13
+    x1_cm = np.where(after, -0.5, np.where(late, -0.2, X1_CM))
+    q_cm = np.where(after, 0.6, np.where(late, 0.3, Q_CM))
 
     return {
         "time": time,

@@ -71,7 +71,8 @@ aim. On two cores it would take about three and a half hours.
 ### Since that run
 
 The first integrator is now drawn and every bench that holds it simulates its extraction, the
-CMFB dividers are precharged, a DVDD-absent detector forces power-down, and `mod_pd` runs the
+CMFB dividers are precharged, the reset shorts each integrator's outputs together and its
+virtual grounds together, a DVDD-absent detector forces power-down, and `mod_pd` runs the
 routed sequencer on the kit's standard cells. No CI run of the whole set has finished since
 (see CI time below). The figures measured on the present circuit are from single
 `signoff sim` or `signoff run` runs on the working tree of commit e0fc520 or later:
@@ -79,10 +80,10 @@ routed sequencer on the kit's standard cells. No CI run of the whole set has fin
 | row or figure | limit | value | source and run |
 |---|---|---|---|
 | int1 DRC, LVS, fault | 0, match, caught | 0, match, caught | extracted, `signoff run signoff/orpine_sigma_int1.toml` (SIGNOFF PASS) |
-| ota1_pm_drawn (int1_alone) | >= 55 deg | 69.9 (tt), 70.8 (ss_cold), 68.6 (ff_hot) | extracted (Magic's netlist), same run |
+| ota1_pm_drawn (int1_alone) | >= 55 deg | 70.0 (tt), 70.9 (ss_cold), 68.6 (ff_hot) | extracted (Magic's netlist), same run on the working tree with the present reset, 2026-12-24 |
 | int1 area | | 66730 um2 | drawn layout, same run |
 | ota1_gain, ota1_pm, ota1_cm_pm at tt | >= 60 dB, 55, 55 deg | 67.16 dB, 70.4, 83.2 deg | extracted int1 (Magic's netlist; the merged netlist that the configuration now simulates gives 67.16 dB, 70.4 and 83.4 deg), `signoff sim ... int1_loop --corner tt` |
-| pd_current at 95 C | <= 2 uA | 0.516, 0.313, 1.299 uA at tt, ss_cold, ff_hot (ff_hot: 1.12 uA DVDD, 0.17 uA AVDD) | schematic with the routed sequencer, `signoff sim ... mod_pd --corner tt,ss_cold,ff_hot` on the working tree, 2026-12-24 |
+| pd_current at 95 C | <= 2 uA | 0.554, 0.356, 1.329 uA at tt, ss_cold, ff_hot (ff_hot: 1.12 uA DVDD, 0.17 uA AVDD) | schematic with the extracted int1, the present reset and the routed sequencer, `signoff sim ... mod_pd --corner tt,ss_cold,ff_hot` on the working tree, 2026-12-24 |
 | ota1_offset, ota2_offset (3-sigma, 30 samples) | <= 4, 50 mV | 2.52, 4.01 mV | extracted int1, `signoff sim ... ota_offset --corner tt` |
 | comp_offset (3-sigma, 30 samples) | <= 100 mV | 58.6 mV (sigma 19.3 mV) | schematic, `signoff sim ... comp_offset --corner tt` |
 | dc_error (-0.5, 0, +0.5 FS) | <= 1 % FS | tt 0.291, 0.012, 0.291; ss_cold 0.254, 0.000, 0.242; ff_hot 0.351, 0.012, 0.327 % FS | schematic with the extracted int1, `signoff sim signoff/orpine_sigma.toml mod --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.5,0,0.5` on a scratch copy of the working tree, 2026-12-24 (the present deck) |
@@ -91,9 +92,10 @@ routed sequencer on the kit's standard cells. No CI run of the whole set has fin
 | crossing corners (five) | the rows' limits | every row met; dac_edge_spread (stretch) 25 to 31 ps | schematic, `make crossings`, table in `doc/crossings.rst` |
 | active_current (-0.5, 0, +0.5 FS) | <= 1.0 mA | 0.630, 0.628, 0.630 mA at tt | same runs |
 | wake_time, wake_mean (+0.5 FS) | <= 20 us, <= 2 % FS | 12.02, 12.67, 11.70 us and 0.00 % FS at tt, ss_cold, ff_hot | same runs |
-| x1 and q common mode at READY (+0.5 FS) | <= 50 mV | 51.4 and 58.6 mV at tt, 20.4 and 20.2 mV at ss_cold, 82.7 and 97.9 mV at ff_hot | same runs (not met, listed) |
+| x1 and q common mode at READY (+0.5 FS) | <= 50 mV | 10.9 and 15.1 mV at tt, 7.4 and 10.4 mV at ss_cold, 28.2 and 40.3 mV at ff_hot | schematic with the extracted int1 and the present reset, `signoff sim ... mod --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.5` on the working tree, 2026-12-24; dc_error at +0.5 FS in the same runs 0.291, 0.254 and 0.327 % FS |
 | DVDD loss: AVDD current, cycles to READY | <= 2 uA, >= 32 | 0.226 uA, 36.98 | schematic, `dvdd_loss` at tt (outside CI) |
-| loop_impulse | <= 1 % | 0.634 % at tt | schematic with the extracted int1, `signoff sim ... loop_impulse --corner tt` on a clean checkout of 4ddd33e; a copy of that run with the 2 ns step gave 0.634 % too |
+| overload_wake (+-1.2 FS for 64 cycles, then +0.5 FS) | <= 2 % FS | 0.315 % FS (+1.2), 0.327 % FS (-1.2) at tt; x1 peaks 2.5 to 2.7 V while overloaded | schematic, int1 too, with the present reset, `signoff sim long/orpine_sigma_long.toml overload --corner tt` on the working tree, 2026-12-24 (outside CI) |
+| loop_impulse | <= 1 % | 0.504 % at tt | schematic with the extracted int1 and the present reset, the bench as now (release at 37.5 cycles), `signoff sim ... loop_impulse --corner tt` on a scratch copy of the working tree, 2026-12-24; 0.531 % with the old release at 115.5 cycles |
 | dac_edge_spread (stretch) | <= 20 ps | 26 ps at tt | schematic, `signoff sim ... dac_edge --corner tt` in a scratch copy of the working tree; ss_cold and ff_hot not run |
 
 The budget behind the offset limits is in `doc/dc_error_budget.rst`.
