@@ -53,6 +53,12 @@ long: all
 crossings: netlist seq_cells
 	python3 crossings/run_crossings.py --jobs 4
 
+# every row at every corner from the last signoff run of the main configuration
+# RUN names that run in the table, for example RUN="the CI run of commit 8434687"
+.PHONY: results
+results:
+	python3 scripts/results_table.py signoff/orpine_sigma.toml build/signoff/orpine_sigma/spec/values.csv --run "$(RUN)" --out doc/results.rst
+
 clean:
 	rm -rf build
 

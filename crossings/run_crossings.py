@@ -1,7 +1,6 @@
 # Block benches at the crossing corners
 
 import argparse
-import re
 import subprocess
 import sys
 import tomllib
@@ -9,6 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from orpine.summary import summary_figures  # noqa: E402
+
 CONFIG = "crossings/orpine_sigma_crossings.toml"
 LIMITS = ROOT / "signoff" / "orpine_sigma.limits.toml"
 RUNS = {
@@ -41,16 +43,11 @@ def simulate(bench, corner, out):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (out / f"{bench}_{corner}.log").write_text(text)
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}[^:]*: (.*)$", done.stdout, re.M)
-    if done.returncode != 0 or not match:
+    figures = summary_figures(done.stdout, bench, corner)
+    if done.returncode != 0 or figures is None:
         last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
         print(f"crossings: {bench} at {corner} failed", flush=True)
         return bench, corner, None, last[0].strip()
-    figures = {}
-    for item in match.group(1).split(", "):
-        name, equals, value = item.partition("=")
-        if equals:
-            figures[name.strip()] = value.strip()
     print(f"crossings: {bench} at {corner} done", flush=True)
     return bench, corner, figures, ""
 

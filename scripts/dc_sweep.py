@@ -9,6 +9,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from orpine.summary import summary_figures  # noqa: E402
+
 INPUTS = [-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0]
 FIGURES = ["error_pct", "wake_error_pct", "ready_us", "idd_ma", "x1_peak_v", "q_peak_v"]
 PARALLEL = 4
@@ -16,7 +20,6 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[e
 ERROR_LINE = re.compile(r"too small|\berror\b|measure:|\bfail", re.IGNORECASE)
 
 
-SUMMARY_LINE = re.compile(r"^mod \S+ vin=[^:]*: (.*)$")
 WALL_LINE = re.compile(r"^dc_sweep wall_min = ([0-9.]+)$", re.MULTILINE)
 EXIT_LINE = re.compile(r"^dc_sweep exit = (-?[0-9]+)$", re.MULTILINE)
 
@@ -28,13 +31,10 @@ def parse_output(text):
         match = FIGURE_LINE.match(line)
         if match and match.group(1) in FIGURES:
             figures[match.group(1)] = float(match.group(2))
-            continue
-        match = SUMMARY_LINE.match(line.strip())
-        if match:
-            for item in match.group(1).split(","):
-                name, equals, value = item.strip().partition("=")
-                if equals and name in FIGURES:
-                    figures[name] = float(value)
+    summary = summary_figures(text, "mod") or {}
+    for name, value in summary.items():
+        if name in FIGURES:
+            figures[name] = float(value)
     problems = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     return figures, problems
 
@@ -120,7 +120,7 @@ def main():
     parser.add_argument("--from-logs", action="store_true",
                         help="write the table from the logs in build/dc_sweep, running nothing")
     arguments = parser.parse_args()
-    root = Path(__file__).resolve().parent.parent
+    root = ROOT
     if arguments.from_logs:
         rows = [from_log(vin, root) for vin in INPUTS]
         cpu_minutes = None

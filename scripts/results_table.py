@@ -100,6 +100,8 @@ def main():
     parser.add_argument("--run", required=True, help="which run made the values, in words")
     parser.add_argument("--out", type=Path)
     args = parser.parse_args()
+    if not args.run.strip():
+        sys.exit("results_table: name the run that made the values with --run")
     if not args.values.is_file():
         sys.exit(f"results_table: no values file at {args.values}")
     text, missing = table(args.config, args.values, args.run)
