@@ -5,8 +5,8 @@ Each entry is a failure met while the first-cut circuit was built, with its caus
 that is now in the design. Figures are from schematic simulation at the corner named, in
 ``signoff sim signoff/orpine_sigma.toml BENCH --corner CORNER`` runs or scratch decks of the
 same cell made while designing. The row figures of the first cut are those of the CI run of commit
-b659083, and the figures of the present circuit are those of the single runs that the README
-lists.
+b659083, and the figures of the present circuit are those of the CI run of 9216c51
+(``doc/results.rst``) or of the single runs that the README lists.
 
 Integrator amplifiers
 ---------------------

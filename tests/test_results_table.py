@@ -23,13 +23,15 @@ def test_every_corner_and_source(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n"
                       "gain,tt,67.15948,dB,schematic\ngain,ss_cold,66.7022,dB,schematic\n"
-                      "cm,tt vin=0.5,11.02,mV,schematic\n")
+                      "cm,tt vin=0.5,11.02,mV,schematic\n"
+                      "spread,tt 3sigma,-2.115,ps,schematic\nspread,tt 3sigma,2.518,ps,schematic\n")
     text, missing = results_table.table(Path("signoff/top.toml"), values, "a test run", tmp_path)
     assert "tt: 67.16; ss_cold: 66.7 dB" in text
     assert "tt vin=0.5: 11.02 mV" in text
     assert "int1 extracted, with its loads" in text
     assert "<= 20 ps (stretch)" in text
-    assert missing == ["spread"]
+    assert "tt 3sigma: -2.115 to 2.518 ps" in text
+    assert missing == []
 
 
 def test_row_without_value_reads_not_measured(tmp_path):
