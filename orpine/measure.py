@@ -154,14 +154,16 @@ def sample_bits(parameters, record, edges):
     return bits
 
 
+def common_mode_offset(record, positive, negative):
+    return (record[positive] + record[negative]) / 2 - record["v(xdut.vcmo)"]
+
+
 def common_mode_error(record, positive, negative, at):
-    common = (record[positive] + record[negative]) / 2 - record["v(xdut.vcmo)"]
-    return abs(np.interp(at, record["time"], common))
+    return abs(np.interp(at, record["time"], common_mode_offset(record, positive, negative)))
 
 
 def worst_common_mode_error(record, positive, negative, start, stop):
-    common = (record[positive] + record[negative]) / 2 - record["v(xdut.vcmo)"]
-    return peak(window(record["time"], common, start, stop)[1])
+    return peak(window(record["time"], common_mode_offset(record, positive, negative), start, stop)[1])
 
 
 def measure(parameters, record):

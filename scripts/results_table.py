@@ -86,7 +86,7 @@ def table(config, values_csv, run, root=Path(".")):
             points = {}
             for r in records:
                 points.setdefault(r["where"], []).append(format_value(r["value"]))
-            cells = "; ".join(f"{where}: {' to '.join(values)}" for where, values in points.items())
+            cells = "; ".join(f"{where}: {' to '.join(numbers)}" for where, numbers in points.items())
             cells += f" {unit}".rstrip()
         else:
             cells = "not measured"
