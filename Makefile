@@ -98,3 +98,13 @@ build/int1/int1_sim.spice: build/layout/int1.gds build/int1/int1.spice layout/me
 	sed '/^extracted = /d' signoff/orpine_sigma_int1.toml >build/int1/int1_extract.toml
 	signoff extract build/int1/int1_extract.toml int1 --out build/int1/extract
 	python3 layout/merge_extracted.py --parts 2 build/extracted/int1.spice build/int1/int1.spice $@
+
+# model at tt, outside CI: DC transfer from -1 to +1 FS and a spectrum of 8 records, into build/model_sweep
+.PHONY: model_sweep plots
+model_sweep: all
+	signoff sim signoff/orpine_sigma.toml model --corner tt
+	python3 scripts/model_sweep.py build/signoff/orpine_sigma.sim.model/spec/model/tt/model.par
+
+# datasheet plots from the recorded runs (model_sweep, int1_loop and mod at tt); RUN names them
+plots:
+	python3 scripts/plots.py --run "$(RUN)"

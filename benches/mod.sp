@@ -5,7 +5,6 @@ orpine_sigma whole circuit from power-down release, DC input
 .include $ROOT/spice/fir_dac.spice
 .include $ROOT/spice/orpine_sigma.spice
 
-.param vin=0.5
 .param period=325.52n
 .param tpd=1u
 .param nafter=292

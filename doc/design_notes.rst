@@ -397,3 +397,64 @@ Reset switches rerouted
    C1 and the 13 fF on an output 1 % of its load, and neither sets a coefficient, so the
    tracks were left as drawn. DRC is clean and LVS matches (``signoff run
    signoff/orpine_sigma_int1.toml``).
+
+Model and SNDR
+--------------
+
+SNDR short of 72 dB, and what the NTF allows
+   The ``model`` bench gives 69.56, 69.13 and 71.26 dB at tt, ss_cold and ff_hot (mean of 8
+   records, block figures of each corner; ``signoff sim signoff/orpine_sigma.toml model`` on
+   the working tree, 2026-12-24, model). The ideal loop of the same bench, with infinite OTA
+   gain and bandwidth and no offset or noise, gives 70.00, 68.98 and 71.60 dB, so the circuit
+   costs 0.44, -0.15 and 0.34 dB against its own NTF and the shortfall is in the NTF itself.
+   ``scripts/ntf_bound.py`` runs the discrete-time loop with NTF (1 - z^-1)^2 and a one-bit
+   quantiser at OSR 64 and -6 dBFS over 8 tone phases and 4 start states of the loop filter:
+   69.56 dB mean, 68.14 to 71.30 dB. The linear model with a white quantisation error of
+   variance 1/3 promises 73.15 dB, but with one bit the quantiser's input swings well past
+   +-1 and its error is about 4 dB larger. The same script gives 71.45 dB (70.10 to 72.96)
+   with the NTF zeros spread to +-0.775 of the band edge and 78.10 dB with a three-level
+   quantiser. The first still misses 72 dB on average, and both leave the specification's
+   loop (NTF (1 - z^-1)^2, one bit). The row stays in ``signoff/pending`` with its worst
+   figure, 69.13 dB at ss_cold, and so does the stretch row (76 dB).
+
+   Three changes of the design were tried on the model at tt, each over the bench's 8 records
+   (scratch script on the tt run's ``model.par``, 2026-12-24, model):
+
+   1. OTAs with ten times the DC gain and three times the GBW of both integrators:
+      70.17 dB. The ideal loop's 70.00 dB is the ceiling for any amplifier.
+   2. C_ff from 0.75 to 0.6 pF with the compensation taps left as they are: 71.23 dB.
+   3. C_ff at 0.5 pF, the same way: 71.46 dB. The smaller feed-forward weight moves the NTF
+      off (1 - z^-1)^2, which ``loop_impulse`` holds within 1 %, so neither C_ff change was
+      taken into the netlist or run on transistors.
+
+Sub-steps of the model
+   The model splits each clock period at every edge of the comparator, the DAC taps and the
+   lines behind them, and at N sub-steps, and advances the linear part exactly over each piece.
+   N sets only how often the OTA outputs are clipped. At N = 8 and 16 the 8 records of the tt
+   typical values gave the same bits, so SNDR moved by 0.000 dB (typical values of the plan,
+   scratch run, 2026-12-24, model). The bench runs at N = 8, 11 to 14 s a record of 16896
+   cycles.
+
+Noise estimate
+   ``noise_v2_hz`` comes from ``.noise`` of the first integrator in its loop, with its input
+   resistors, the four FIR arms through their switches and OTA1, referred to INP and INN and
+   averaged over 10 Hz to 24 kHz (19.1 uV rms at tt). It includes OTA1's flicker noise, so the
+   band average, 1.5e-14 V2/Hz, lies above the floor near 20 kHz, 9.2e-15 V2/Hz, of which the
+   resistors make 8.3e-15. A check in the same bench gives 4kTR for one rppd resistor at every
+   corner (ratio 1.000). ngspice's devices are silent in transient, so this is an estimate.
+
+Model operating points
+   The block loop deck took about 10 s for each operating point with plain Newton, and at
+   ss_cold fell back to a transient operating point with x1 at a rail. It now sets
+   ``option noopiter`` and the ``.nodeset`` of ``int1_alone``, and refuses an operating point
+   whose common modes are more than 0.1 V from VCMO.
+
+Planted circuit fault for the model
+   Slips inside OTA2 that collapse its gain (PMOS cascode gates on VBP, or NMOS cascode gates
+   on VBN) also move q's common mode past the 0.1 V that the block deck accepts, so the model
+   bench stops before a figure and the fault would be a crash, not a catch. A passive slip
+   (C_ff a tenth of its size) moves the ideal loop as much as the model. The planted fault is
+   a unit slip in int2's wire-load estimate (10 pF in place of 10 fF on each output), which
+   brings OTA2's GBW from 74 to 14 MHz at tt and the loss to 1.02, 2.44 and 1.50 dB at tt,
+   ss_cold and ff_hot (``signoff sim`` of ``model`` on a patched copy of the working tree,
+   2026-12-24, model).

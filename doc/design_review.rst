@@ -285,3 +285,43 @@ Each case was then run on the circuit as built where the table says so.
 The reader also noted that R2 is 1.253 Mohm in the netlist against the plan's 1.3 Mohm. The
 netlist value comes from ``orpine.coefficients``, which matches the loop with the kit's rppd
 width and the ladder delays in place of unit scaling.
+
+Cases met while building the model
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix or finding
+     - covering test or run
+   * - M-1
+     - serious
+     - The plan's loop, NTF (1 - z^-1)^2 with one bit at OSR 64, cannot give 72 dB at
+       -6 dBFS. The discrete-time loop gives 69.56 dB mean over tone phases and start states,
+       and the model's ideal loop 68.98 to 71.60 dB over the corners.
+     - No fix within the specification's loop. Larger OTAs and a smaller C_ff were tried on
+       the model and reach 70.17 to 71.46 dB. A three-level quantiser would give 78.10 dB but
+       is not the specification's one-bit loop. The row stands in ``signoff/pending`` with
+       its worst figure.
+     - ``model`` at every corner (rows ``sndr``, ``sndr_stretch``, ``sndr_loss``);
+       ``scripts/ntf_bound.py``; design notes, Model and SNDR
+   * - M-2
+     - minor
+     - A slip inside OTA2 that collapses its gain also moves q's common mode past what the
+       block deck accepts, so the model bench stops without a figure and such a planted
+       fault would crash rather than be caught.
+     - The planted fault is a unit slip in int2's wire load, which keeps the operating point
+       and drops OTA2's GBW from 74 to 14 MHz.
+     - ``[[fault]] ota2_load_slip`` (row ``sndr_loss``)
+   * - M-3
+     - minor
+     - The model's block deck repeats the compensation taps' wiring from ``fir_dac.spice`` by
+       hand, and the model fixes the taps' signs, so a slip in those taps reaches the
+       transistor benches but not the model.
+     - Listed in ``signoff/pending`` (``model_passives``). ``loop_impulse`` covers the taps on
+       transistors.
+     - ``loop_impulse``

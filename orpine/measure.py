@@ -166,13 +166,18 @@ def worst_common_mode_error(record, positive, negative, start, stop):
     return peak(window(record["time"], common_mode_offset(record, positive, negative), start, stop)[1])
 
 
+def converted_bits(parameters, record):
+    """READY's rise, the clock edges after it and the bits at those edges."""
+    t_ready = find_ready(record, parameters["dvdd"] / 2)
+    edges = clock_edges(parameters, record, t_ready, t_ready, BITS)
+    return t_ready, edges, sample_bits(parameters, record, edges)
+
+
 def measure(parameters, record):
-    time, threshold = record["time"], parameters["dvdd"] / 2
+    time = record["time"]
 
     # Find READY and sample the bits
-    t_ready = find_ready(record, threshold)
-    edges = clock_edges(parameters, record, t_ready, t_ready, BITS)
-    bits = sample_bits(parameters, record, edges)
+    t_ready, edges, bits = converted_bits(parameters, record)
 
     # Reduce over the converting window
     supply = record["iavdd"] + record["idvdd"]

@@ -17,10 +17,10 @@ SOURCES = {
     "comp_offset": "schematic, mismatch",
     "bias_start": "schematic, bias with the sequencer",
     "dac_edge": "schematic, delay line and taps",
-    "seq_bench": "RTL in Icarus",
+    "seq_bench": "RTL in Icarus, the model attached",
     "seq_flow": "routed sequencer",
     "int1_alone": "int1 extracted, biased from the bench",
-    "model": "model",
+    "model": "model, block figures of the corner from the schematic blocks and the extracted int1",
 }
 
 

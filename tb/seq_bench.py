@@ -11,7 +11,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "wake_seq_tb.sv"
+MODEL_BENCH = ROOT / "tb" / "wake_model_tb.sv"
+MODEL = ROOT / "model" / "orpine_model.sv"
 RTL = ROOT / "rtl" / "wake_seq.sv"
+MODEL_CYCLES = 400
+MODEL_INPUT_V = 0.5
 WAKE_CYCLES = 34
 
 # Each start drives its own random pulses
@@ -31,6 +35,13 @@ LINE_FORMS = {
                           r"cases=(\d+) wakes=(\d+)$"),
 }
 PRINT_LIMIT = 50
+MODEL_LINES = {
+    "model": re.compile(r"^orpine_model: .+$"),
+    "wake": re.compile(r"^WAKE (\d+)$"),
+    "mean": re.compile(r"^MEAN (-?[0-9.]+)$"),
+    "fail": re.compile(r"^FAIL (-?[0-9.]+) (.+)$"),
+    "summary": re.compile(r"^SUMMARY failures=(\d+)$"),
+}
 
 
 def stop(message):
@@ -92,6 +103,51 @@ def run_bench(vvp, start, seed, work):
     return failures, unknown
 
 
+def run_model_bench(rtl, work):
+    # The model takes the plan's typical block values here: the bench has no corner
+    sys.path.insert(0, str(ROOT))
+    from orpine import model
+
+    parameters = work / "model.par"
+    model.write_parameters(parameters, model.nominal_parameters())
+    vvp = work / "wake_model_tb.vvp"
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "wake_model_tb", str(MODEL_BENCH),
+               str(rtl), str(MODEL)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (work / "iverilog_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not vvp.is_file():
+        stop(f"iverilog failed on the model bench: {(result.stdout + result.stderr).strip()}")
+    command = ["vvp", "-n", str(vvp), f"+params={parameters}", f"+bits={work / 'model.bits'}",
+               f"+cycles={MODEL_CYCLES}", f"+dc={MODEL_INPUT_V}"]
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    (work / "vvp_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or result.stderr.strip():
+        stop(f"model bench: vvp exited with {result.returncode}: {result.stderr.strip()}")
+
+    # Parse every line strictly
+    found = {"wake": [], "mean": [], "fail": [], "summary": []}
+    for line in result.stdout.splitlines():
+        kind, match = next(((kind, form.match(line)) for kind, form in MODEL_LINES.items()
+                            if form.match(line)), (None, None))
+        if kind is None:
+            stop(f"model bench: unparsed line: {line!r}")
+        if found["summary"]:
+            stop(f"model bench: line after the summary: {line!r}")
+        if kind != "model":
+            found[kind].append(match)
+        if kind == "fail":
+            print(f"  model: FAIL at {match.group(1)} ns: {match.group(2)}", flush=True)
+    if len(found["summary"]) != 1 or len(found["wake"]) != 1 or len(found["mean"]) != 1:
+        stop("model bench: no READY, mean or summary line")
+    failures = int(found["summary"][0].group(1))
+    if len(found["fail"]) != failures:
+        stop(f"model bench: {len(found['fail'])} FAIL lines for {failures} failures")
+    print(f"  model: READY after {found['wake'][0].group(1)} rising edges, bitstream mean "
+          f"{found['mean'][0].group(1)} over the 256 cycles after it at +{MODEL_INPUT_V} FS, "
+          f"{failures} failures", flush=True)
+    return failures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rtl", type=Path, default=RTL)
@@ -130,6 +186,9 @@ def main():
         run_failures, run_unknown = run_bench(vvp, start, seed, work)
         failures += run_failures
         unknown += run_unknown
+
+    print("seq_bench: the sequencer with the modulator model attached", flush=True)
+    failures += run_model_bench(args.rtl, work)
 
     print(f"seq_bench: READY is expected {WAKE_CYCLES} rising edges after a release", flush=True)
     print(f"failures = {failures}")
