@@ -133,8 +133,8 @@ The model's spectrum at tt, eight records of 16384 cycles averaged, and its DC t
 
 .. image:: plots/dc_transfer.png
 
-Both come from ``make model_sweep`` with the block figures of a ``model`` run at tt (the
-working tree of the CI run named in the table, 2026-12-24, model). The DC transfer takes 4096
+Both come from ``make model_sweep`` with the block figures of a ``model`` run at tt (on the
+working tree that became commit 5185acc, 2026-12-24, model). The DC transfer takes 4096
 bits after 512 at each of 41 inputs from -1 to +1 FS, and its error stays within 0.06 % FS.
 At +-1 FS every bit is equal, in the model as in the whole circuit (``doc/dc_sweep.rst``), so
 the loop stands at the edge of overload there and shows no error only because the mean cannot

@@ -402,11 +402,11 @@ Model and SNDR
 --------------
 
 SNDR short of 72 dB, and what the NTF allows
-   The ``model`` bench gives 69.56, 69.13 and 71.26 dB at tt, ss_cold and ff_hot (mean of 8
-   records, block figures of each corner; ``signoff sim signoff/orpine_sigma.toml model`` on
-   the working tree, 2026-12-24, model). The ideal loop of the same bench, with infinite OTA
-   gain and bandwidth and no offset or noise, gives 70.00, 68.98 and 71.60 dB, so the circuit
-   costs 0.44, -0.15 and 0.34 dB against its own NTF and the shortfall is in the NTF itself.
+   The ``model`` bench gives 69.91, 69.13 and 71.26 dB at tt, ss_cold and ff_hot (mean of 8
+   records, block figures of each corner; the CI run of commit 5185acc, 2026-12-24, model).
+   The ideal loop of the same bench, with infinite OTA gain and bandwidth and no offset or
+   noise, gives 70.00, 68.98 and 71.60 dB, so the circuit costs 0.09, -0.15 and 0.34 dB
+   against its own NTF and the shortfall is in the NTF itself.
    ``scripts/ntf_bound.py`` runs the discrete-time loop with NTF (1 - z^-1)^2 and a one-bit
    quantiser at OSR 64 and -6 dBFS over 8 tone phases and 4 start states of the loop filter:
    69.56 dB mean, 68.14 to 71.30 dB. The linear model with a white quantisation error of
@@ -418,7 +418,8 @@ SNDR short of 72 dB, and what the NTF allows
    figure, 69.13 dB at ss_cold, and so does the stretch row (76 dB).
 
    Three changes of the design were tried on the model at tt, each over the bench's 8 records
-   (scratch script on the tt run's ``model.par``, 2026-12-24, model):
+   (scratch script on the ``model.par`` of a tt run on the working tree before that commit,
+   whose own records gave 69.56 dB, 2026-12-24, model):
 
    1. OTAs with ten times the DC gain and three times the GBW of both integrators:
       70.17 dB. The ideal loop's 70.00 dB is the ceiling for any amplifier.

@@ -22,6 +22,10 @@ SOURCES = {
     "int1_alone": "int1 extracted, biased from the bench",
     "model": "model, block figures of the corner from the schematic blocks and the extracted int1",
 }
+# Figures that a bench computes from something other than its own circuit
+FIGURE_SOURCES = {
+    "mod.model_diff_pct": "model beside the whole circuit (schematic, int1 extracted)",
+}
 
 
 def load_rows(config, root):
@@ -94,7 +98,7 @@ def table(config, values_csv, run, root=Path(".")):
         lines += [f"   * - {name}",
                   f"     - {limit_text(row)}".rstrip(),
                   f"     - {cells}",
-                  f"     - {SOURCES.get(bench, 'schematic')}"]
+                  f"     - {FIGURE_SOURCES.get(row['figure'], SOURCES.get(bench, 'schematic'))}"]
     return "\n".join(lines) + "\n", missing
 
 

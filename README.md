@@ -30,7 +30,7 @@ to the noise transfer function (1 - z^-1)^2.
 The whole circuit converts at every input and corner of the main rows, with every analog block
 as transistors, the first integrator as its extracted layout and the sequencer in d_cosim.
 Every row at every corner, with the source of each figure, is in `doc/results.rst`, made by
-`make results` from the CI run of commit 9216c51 (`.ci/run` on a clean clone with an empty
+`make results` from the CI run of commit 5185acc (`.ci/run` on a clean clone with an empty
 HOME, 2026-12-24), which ended SIGNOFF OPEN on `orpine_sigma` and SIGNOFF PASS on
 `orpine_sigma_int1`. The limits are the specification's. The worst value of each row over its
 corners and points in that run:
@@ -58,13 +58,16 @@ corners and points in that run:
 | seq_route | 0 violations | 0 | | routed sequencer |
 | ota1_pm_drawn (`orpine_sigma_int1`) | >= 55 deg | 68.6 deg | ff_hot | int1 extracted, alone; DRC 0, LVS matched, area 66731 um2 |
 | dac_edge_spread (stretch) | <= 20 ps | 29 ps (missed) | ss_cold | schematic, delay line and taps |
-| sndr, sndr_stretch | >= 72 dB, >= 76 dB | SNDR_WORST dB (missed, out of reach) | ss_cold | model, mean of 8 records |
-| sndr_loss (own row) | <= 1 dB | LOSS_WORST dB | LOSS_WHERE | model against its own ideal loop |
-| model_agree | <= 0.5 % FS | AGREE_WORST % FS | AGREE_WHERE | model beside the whole circuit at +0.5 FS |
+| sndr, sndr_stretch | >= 72 dB, >= 76 dB | 69.13 dB (missed, out of reach; 69.91 tt, 71.26 ff_hot) | ss_cold | model, mean of 8 records |
+| sndr_loss (own row) | <= 1 dB | 0.34 dB | ff_hot | model against its own ideal loop |
+| model_agree | <= 0.5 % FS | 0.315 % FS | ff_hot | model beside the whole circuit at +0.5 FS |
 
-Both planted faults were caught in that run: `cmfb_bypass_slip` fails ota2_cm_pm and
-`int1_layout_slip` fails LVS. Every row that is not met, and each item not yet built, stands in
-`signoff/pending`.
+All four planted faults were caught in that run: `cmfb_bypass_slip` fails ota2_cm_pm,
+`ota2_load_slip` (int2's output wire load typed in pF) fails sndr_loss, `wake_count_slip`
+(READY one clock early) fails seq_bench, and `int1_layout_slip` fails LVS. The SNDR rows miss
+because NTF (1 - z^-1)^2 with one bit allows about 70 dB at -6 dBFS and OSR 64; the analysis
+and three attempts are in `doc/design_notes.rst` (Model and SNDR), and `doc/datasheet.rst` is
+the user's guide. Every row that is not met stands in `signoff/pending`.
 
 The runs outside CI, each on the circuit as it is now unless said otherwise:
 
@@ -95,13 +98,12 @@ bridges. `doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with its
 present reset leaves that cost as it was: side by side over the same 16 us, two runs at once,
 the deck and netlists of 9216c51 took 203 s and those of 470df0c 212 s.
 
-`.ci/run` on a clean clone of commit 9216c51 with an empty HOME took 4621 s of wall time
-(77 minutes) and 568 minutes of CPU on this eight-core machine (2026-12-24). Its `mod` runs
-took 30 to 34 minutes each with seven others on the machine, against about 24 minutes in the
-CI run of d98a78f on the same machine (4491 s, 448 minutes of CPU); since the side-by-side
-figures above show no slower deck, the cause of that spread was not found. `loop_impulse`
-now releases the integrators where the sequencer does and took 16 minutes in place of about
-27. On two cores the same CPU would need about four and three-quarter hours. `.ci/run` prints
+`.ci/run` on a clean clone of commit 5185acc with an empty HOME took 5303 s of wall time
+(88 minutes) and 637 minutes of CPU on this eight-core machine (2026-12-24), against 4621 s
+and 568 minutes for 9216c51. The `model` bench (about 5 minutes a corner), the model beside
+each `mod` run at +0.5 FS (about 1.5 minutes) and the fault `ota2_load_slip` (the model bench
+again at every corner) add the difference; the `mod` runs start first and the model bench
+waits for a free core. On two cores the same CPU would need about five and a quarter hours. `.ci/run` prints
 its own wall and CPU time at the end.
 
 ## Ports
