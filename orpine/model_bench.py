@@ -10,7 +10,6 @@ import numpy as np
 from orpine import blocks, model, sndr
 from orpine.deck import DeckError
 
-PERIOD = 325.52e-9
 VREF = 1.0
 AMPLITUDE_FS = 0.5
 SETTLE = 512
@@ -57,7 +56,7 @@ def corner_model(folder, header, netlist):
     folder = Path(folder)
     print(f"simulating the blocks in {folder / 'blocks'}", flush=True)
     figures = blocks.characterise(folder / "blocks", header, netlist)
-    values = {"period_s": PERIOD, "vref_v": VREF}
+    values = {"period_s": blocks.PERIOD_S, "vref_v": VREF}
     values.update({name: figures[name] for name in model.NAMES if name in figures})
     if missing := [name for name in model.NAMES if name not in values]:
         raise BenchError(f"the block runs gave no {', '.join(missing)}")
