@@ -87,7 +87,8 @@ Normal operation
 ----------------
 
 Hold PD low and run CLK. Each rising CLK edge samples the loop. BS carries the decision about
-one delayed-clock interval (10 to 14 ns over the corners) after the edge, so you can read it
+one delayed-clock interval after the edge (9.7 to 13.7 ns from CLK to the DAC edge over the
+corners, schematic, block runs of the ``model`` bench in the CI run of commit 5185acc), so you can read it
 on the next rising CLK edge. The mean of BS is the input as a fraction of full scale: a bit
 of 1 counts as +1 and a bit of 0 as -1. The macro has no decimator, so you filter BS yourself,
 for example with a sinc3 filter of length 64.
@@ -97,7 +98,8 @@ Power-down and wake-up
 
 With PD high the bias, both OTAs, the comparator and the clock generator are off, every DAC
 switch is open and the sequencer's clock is stopped. Leakage is then at most 1.33 uA at 95 C
-(``pd_current``, ff_hot, transistors with the routed sequencer).
+(``pd_current``, ff_hot, schematic with int1 extracted and the routed sequencer, the CI run of
+commit 5185acc).
 
 When PD falls, the bias starts and raises its bias-good flag once its reference current has
 settled. The sequencer synchronises the release (two CLK edges), holds both integrators in
@@ -171,7 +173,8 @@ Offsets
 -------
 
 The offsets are untrimmed. Over 30 fixed-seed mismatch samples at tt, OTA1's input offset
-is 2.52 mV (3-sigma), OTA2's 4.01 mV and the comparator's 58.6 mV. OTA1's counts twice at
+is 2.52 mV (3-sigma), OTA2's 4.01 mV and the comparator's 58.6 mV (schematic with int1
+extracted, the CI run of commit 5185acc). OTA1's counts twice at
 the input, because R_in equals the four FIR taps in parallel, and the other two are divided
 by the integrators' gains, so the DC error from mismatch stays within 0.31 % FS in the five
 whole-circuit samples (``dc_error_mismatch``).
@@ -180,8 +183,10 @@ Area
 ----
 
 The first integrator as drawn (OTA1, its CMFB, R_in and C1) measures 66731 um2 (signoff's
-``int1.area_um2`` in the run of ``signoff/orpine_sigma_int1.toml``, extracted layout). The
-rest of the macro is not drawn. An estimate from its devices is 0.19 mm2 for the whole macro:
+``int1.area_um2`` for ``signoff/orpine_sigma_int1.toml`` in the CI run of commit 5185acc,
+drawn layout). The
+rest of the macro is not drawn. An estimate from its devices, made on the netlists of commit
+5185acc, is 0.19 mm2 for the whole macro:
 ``scripts/area_estimate.py`` sums a footprint for every device of the netlists (421 MOS, 281
 rppd and 13 cap_cmim), scales the sum by the drawn int1's ratio of area to its own device
 footprints (0.74), and adds the sequencer's standard cells at 50 % utilisation (1266 um2).

@@ -142,9 +142,10 @@ minutes, depending on the machine and on how many other runs share it. Without `
 --at vin=0.5` the command starts all eight runs that the rows ask for at tt, the five mismatch
 samples among them.
 
-Run the model at one corner: the `model` bench simulates the blocks at that corner (about 1.5
-minutes), writes the model's parameters into its run folder and runs 16 records of 16896 cycles
-through the model in Icarus (about 11 to 14 s each):
+Run the model at one corner: the `model` bench simulates the blocks at that corner (75 to 100 s
+of one core), writes the model's parameters into its run folder and runs 16 records of 16896
+cycles through the model in Icarus (7 to 14 s each; runs on the working tree of 5185acc,
+2026-12-24):
 
 ```
 signoff sim signoff/orpine_sigma.toml model --corner tt
