@@ -50,7 +50,7 @@ long: all
 	signoff run long/orpine_sigma_long.toml
 
 # block benches at the crossing corners, outside CI, into doc/crossings.rst
-crossings: netlist seq_cells
+crossings: all
 	python3 crossings/run_crossings.py --jobs 4
 
 # every row at every corner from the last signoff run of the main configuration

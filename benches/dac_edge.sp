@@ -80,15 +80,16 @@ CG2N VG2N VGREF 1.75p
 
 .control
 set num_threads=1
-save v(ckd) v(vg1p) v(vg1n) v(xdac.xf0p.n7) v(xdac.xf0n.n7) v(xdac.xf1p.n7) v(xdac.xf1n.n7)
-+ v(xdac.xf2p.n7) v(xdac.xf2n.n7) v(xdac.xf3p.n7) v(xdac.xf3n.n7)
+save v(ckd) v(vg1p) v(vg1n) v(xdac.a0) v(xdac.b0) v(xdac.a1) v(xdac.b1) v(xdac.a2) v(xdac.b2)
++ v(xdac.a3) v(xdac.b3)
 tran 50p $&tstop_s 0 0.25n uic
 
-* differential current of each FIR tap where it enters int1, in uA of the 62.5 kohm end segment
-let i0 = ((v(xdac.xf0p.n7) - v(vg1p)) - (v(xdac.xf0n.n7) - v(vg1n))) / 62.5e-3
-let i1 = ((v(xdac.xf1p.n7) - v(vg1p)) - (v(xdac.xf1n.n7) - v(vg1n))) / 62.5e-3
-let i2 = ((v(xdac.xf2p.n7) - v(vg1p)) - (v(xdac.xf2n.n7) - v(vg1n))) / 62.5e-3
-let i3 = ((v(xdac.xf3p.n7) - v(vg1p)) - (v(xdac.xf3n.n7) - v(vg1n))) / 62.5e-3
+* differential current of each FIR tap where it enters int1, in uA of the 500 kohm arm
+* Each arm is one rppd piece, so its resistive current is the drop across it over 500 kohm.
+let i0 = ((v(xdac.b0) - v(vg1p)) - (v(xdac.a0) - v(vg1n))) / 500e-3
+let i1 = ((v(xdac.b1) - v(vg1p)) - (v(xdac.a1) - v(vg1n))) / 500e-3
+let i2 = ((v(xdac.b2) - v(vg1p)) - (v(xdac.a2) - v(vg1n))) / 500e-3
+let i3 = ((v(xdac.b3) - v(vg1p)) - (v(xdac.a3) - v(vg1n))) / 500e-3
 
 let nfail = 0
 let k = 0

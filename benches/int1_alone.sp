@@ -27,22 +27,22 @@ Ip1p 0 X1P dc 0
 Ip1n 0 X1N dc 0
 
 * R2, eight segments a side into the second integrator's virtual ground
-XR2pa X1P r2p1 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pb r2p1 r2p2 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pc r2p2 r2p3 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pd r2p3 r2p4 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pe r2p4 r2p5 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pf r2p5 r2p6 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pg r2p6 r2p7 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2ph r2p7 VG2P 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2na X1N r2n1 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nb r2n1 r2n2 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nc r2n2 r2n3 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nd r2n3 r2n4 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2ne r2n4 r2n5 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nf r2n5 r2n6 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2ng r2n6 r2n7 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nh r2n7 VG2N 0 rppd w=0.5e-6 l=308.12e-6 b=0
+XR2pa X1P r2p1 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pb r2p1 r2p2 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pc r2p2 r2p3 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pd r2p3 r2p4 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pe r2p4 r2p5 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pf r2p5 r2p6 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pg r2p6 r2p7 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2ph r2p7 VG2P 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2na X1N r2n1 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nb r2n1 r2n2 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nc r2n2 r2n3 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nd r2n3 r2n4 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2ne r2n4 r2n5 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nf r2n5 r2n6 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2ng r2n6 r2n7 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nh r2n7 VG2N 0 rppd w=0.5e-6 l=308.49e-6 b=0
 
 * feed-forward capacitors, 0.75 pF
 XCffp X1P VG2P cap_cmim w=22.31e-6 l=22.31e-6

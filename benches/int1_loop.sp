@@ -5,8 +5,16 @@ int1 loop gain and output swing
 * swing test current into the virtual grounds
 Isw VG1N VG1P dc 0
 
+.csparam swing_test_a={10u*vdd}
+.csparam swing_test_neg_a={-10u*vdd}
+
 .control
 set num_threads=1
+
+* Go straight to gmin stepping. At ss, -40 C and 3.6 V plain Newton fails, and the
+* gmin and source stepping that follow it fail too, where gmin stepping from the
+* start converges in seconds. Every analysis below solves its operating point again.
+option noopiter
 save v(X1P) v(X1N) v(VG1P) v(VG1N) v(QP) v(QN) v(VG2P) v(VG2N) v(VCMO) v(o1p) v(o1n)
 + i(vp1p) i(vp1n) i(vavdd1) i(vavdd2) i(vavddb) i(vavddd)
 
@@ -114,13 +122,15 @@ alter @ip1n[acmag]=0
 * from its value at zero, the smaller of the two directions.
 * Sweep outward from zero in both directions, so each sweep starts from the
 * easy operating point.
-dc isw 0 20u 0.1u
+* The sweep ends at 10 uA a volt of AVDD, where the servo would need an output of
+* the whole supply, so the knee lies inside it at any supply and corner.
+dc isw 0 $&swing_test_a 0.1u
 let x1d = v(x1p) - v(x1n)
 let inc = abs(deriv(x1d)/deriv(v(vg1p) - v(vg1n)))
 let half = inc[0]/2
 meas dc x1d_hi find x1d when inc=$&half cross=1
 set x1d_hi = $&x1d_hi
-dc isw 0 -20u -0.1u
+dc isw 0 $&swing_test_neg_a -0.1u
 let x1d = v(x1p) - v(x1n)
 let inc = abs(deriv(x1d)/deriv(v(vg1p) - v(vg1n)))
 let half = inc[0]/2

@@ -70,3 +70,9 @@ L2s s2 f2 1e9
 R2s f2 0 1
 G2p VG2N 0 f2 0 -10u
 G2n VG2P 0 f2 0 10u
+
+* operating-point guess at the working common modes
+* Without it the swing sweeps' first point found no operating point at ss, -40 C and 3.6 V,
+* by either gmin stepping, although the operating point alone converged.
+.nodeset v(X1P)={0.62*vdd} v(X1N)={0.62*vdd} v(QP)={0.62*vdd} v(QN)={0.62*vdd}
+.nodeset v(VG1P)=1.5 v(VG1N)=1.5 v(VG2P)=1.55 v(VG2N)=1.55

@@ -8,7 +8,7 @@ module orpine_model #(
     output logic bs
 );
 
-  localparam int PARAMETERS = 41;
+  localparam int PARAMETERS = 43;
   localparam int TAPS = 4;
   localparam int STATES = 6;
   localparam int TAYLOR_TERMS = 14;
@@ -32,7 +32,7 @@ module orpine_model #(
     "a1", "gbw1_hz", "vos1_v", "swing1_v",
     "a2", "gbw2_hz", "vos2_v", "swing2_v",
     "comp_vos_v", "comp_delay_s", "t_sample_s", "t_retime_s", "t_dac_s",
-    "noise_v2_hz"
+    "noise_v2_hz", "r_source_ohm", "r_ref_ohm"
   };
   real values [0:PARAMETERS-1];
   bit seen [0:PARAMETERS-1];
@@ -50,6 +50,7 @@ module orpine_model #(
   real a2, gbw2_hz, vos2_v, swing2_v;
   real comp_vos_v, comp_delay_s, t_sample_s, t_retime_s, t_dac_s;
   real noise_v2_hz;
+  real r_source_ohm, r_ref_ohm;
 
   // run options
   string parameter_path, bit_path, drive_path, q_path;
@@ -200,6 +201,8 @@ module orpine_model #(
     t_retime_s = figure("t_retime_s");
     t_dac_s = figure("t_dac_s");
     noise_v2_hz = figure("noise_v2_hz");
+    r_source_ohm = figure("r_source_ohm");
+    r_ref_ohm = figure("r_ref_ohm");
 
     if (period_s <= 0.0 || vref_v <= 0.0)
       $fatal(1, "ERROR: period_s and vref_v must be positive");
@@ -222,6 +225,27 @@ module orpine_model #(
       $fatal(1, "ERROR: t_sample_s and t_dac_s must lie inside one period");
     if (t_retime_s < 0.0 || t_retime_s > t_dac_s)
       $fatal(1, "ERROR: t_retime_s must lie between the CLK edge and t_dac_s");
+    if (r_source_ohm < 0.0 || r_ref_ohm < 0.0)
+      $fatal(1, "ERROR: r_source_ohm and r_ref_ohm must not be negative");
+    take_drive_resistances();
+  endtask
+
+  // source and reference resistances of the driving circuit, per side
+  // The input resistor and every tap are symmetric lines, so at DC each port's own
+  // conductance equals its transfer conductance. The source resistance divides the
+  // input path, and the reference resistance divides the span that all the taps load
+  // (the two sides' currents add to vref times that load, whatever the virtual grounds).
+  task automatic take_drive_resistances;
+    real source_share, reference_load;
+
+    source_share = 1.0 / (1.0 + r_source_ohm * g_in_sink_s);
+    g_in_s = g_in_s * source_share;
+    g_in_sink_s = g_in_sink_s * source_share;
+
+    reference_load = TAPS * g_fir_sink_s;
+    for (int k = 0; k < TAPS; k++)
+      reference_load += g_comp_sink_s[k];
+    vref_v = vref_v / (1.0 + r_ref_ohm * reference_load);
   endtask
 
   // integrator 1: OTA1 and the node VG1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orpine import deck
+from orpine import coefficients, deck, model
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "blocks"
@@ -300,7 +300,8 @@ def characterise(folder, header, netlist):
     sizes["cff_w"], sizes["cff_l"] = instance_size(int2, "int2", "cap_cmim", ("X1P", "VGP"))
 
     # Run both integrators in their loop
-    result = {"cin1_f": CIN1_F, "cin2_f": CIN2_F}
+    # The virtual grounds also carry the body capacitance of the resistor pieces that end on them
+    result = {"cin1_f": CIN1_F + coefficients.vg1_body(), "cin2_f": CIN2_F + coefficients.vg2_body(model.R2)}
     loop, raw = loop_figures(simulate("loop"), folder)
     result.update(loop)
     operating = {name: raw[name] for name in ("x1_cm", "q_cm", "vg1_cm", "vg2_cm", "in_cm")} | sizes

@@ -29,7 +29,11 @@ W_EFF = 0.512e-6
 # Body capacitance per ohm, from the 500 kohm arm whose transadmittance delay ngspice gives
 # as 7.73 ns at typical. Its 8 pi sections delay by RC (1 - 1/64) / 6, not RC / 6.
 BODY_F_PER_OHM = 6 * 64 / 63 * 7.73e-9 / 500e3 ** 2
-SEGMENTS = 8
+SEGMENTS = 8                          # R2, and the arm that BODY_F_PER_OHM was taken from
+# FIR taps, compensation arms and shunts are one rppd piece each: a whole-circuit time point
+# costs in proportion to the instances. A single piece lumps its body capacitance at its two
+# ends, so it has no transfer delay, and the half at the virtual-ground end loads that node.
+TAP_SEGMENTS = 1
 UNIT_G = 1e-6                         # column scale of the compensation unknowns
 
 # kit cap_cmim, typical
@@ -42,9 +46,14 @@ def single_length(resistance):
     return (resistance - HEAD) * W_EFF / RSH
 
 
-def segment_length(resistance):
-    """Drawn length of one of 8 rppd segments that together make `resistance`."""
-    return single_length(resistance / SEGMENTS)
+def segment_length(resistance, segments=SEGMENTS):
+    """Drawn length of one of `segments` rppd segments that together make `resistance`."""
+    return single_length(resistance / segments)
+
+
+def end_capacitance(resistance, segments):
+    """Body capacitance that a segmented rppd line puts on each of its end nodes."""
+    return BODY_F_PER_OHM * resistance / segments / 2
 
 
 def square_side(capacitance):
@@ -103,18 +112,29 @@ def two_port(nodes, edges, source, sink, frequency=100e3):
     return y21.real, -np.angle(y21) / omega, y22.real
 
 
-def line_network(resistance):
+def line_network(resistance, segments=SEGMENTS):
     nodes, edges = {}, []
-    add_line(nodes, edges, "src", "vg", resistance)
+    add_line(nodes, edges, "src", "vg", resistance, segments)
     return two_port(nodes, edges, "src", "vg")
+
+
+def tap_network(resistance=R_TAP):
+    """A FIR tap arm as drawn."""
+    return line_network(resistance, TAP_SEGMENTS)
 
 
 def bridged_t(shunt):
     """Half circuit of the compensation T: the shunt between the sides is shunt/2 to the virtual midpoint."""
     nodes, edges = {"gnd": 0.0}, []
-    add_line(nodes, edges, "src", "mid", ARM)
-    add_line(nodes, edges, "mid", "vg", ARM)
-    add_line(nodes, edges, "mid", "gnd", shunt / 2, SEGMENTS if shunt > 200e3 else 1)
+    add_line(nodes, edges, "src", "mid", ARM, TAP_SEGMENTS)
+    add_line(nodes, edges, "mid", "vg", ARM, TAP_SEGMENTS)
+    # The shunt's own body capacitance sits at its two ends, so a one-piece shunt puts all of
+    # its half's share on the midpoint; an even count of segments halves exactly.
+    if TAP_SEGMENTS == 1:
+        nodes["mid"] += BODY_F_PER_OHM * shunt / 2
+        edges.append(("mid", "gnd", 2 / shunt))
+    else:
+        add_line(nodes, edges, "mid", "gnd", shunt / 2, TAP_SEGMENTS // 2)
     return two_port(nodes, edges, "src", "vg")
 
 
@@ -174,12 +194,22 @@ def simulate(coefficients, source, dt):
     return out
 
 
+def vg1_body():
+    """Body capacitance on VG1 from the end pieces of R_in and the four FIR taps."""
+    return end_capacitance(R_IN, 1) + TAPS * end_capacitance(R_TAP, TAP_SEGMENTS)
+
+
+def vg2_body(r2):
+    """Body capacitance on VG2 from the end pieces of R2 and the four compensation arms."""
+    return end_capacitance(r2, SEGMENTS) + TAPS * end_capacitance(ARM, TAP_SEGMENTS)
+
+
 def derive(gain1, gbw1, cin1, gain2, gbw2, cin2, excess):
     k1 = T / (R_IN * C1)
     scale = k1 * T / (R2_PLAN * C2)   # volts of q for l = 1
-    g_fir, fir_delay, _ = line_network(R_TAP)
-    g1_total = 1 / R_IN + TAPS * line_network(R_TAP)[2]
-    int1 = integrator(C1, g1_total, cin1, gain1, gbw1)
+    g_fir, fir_delay, g_fir_sink = tap_network()
+    g1_total = 1 / R_IN + TAPS * g_fir_sink
+    int1 = integrator(C1, g1_total, cin1 + vg1_body(), gain1, gbw1)
 
     c_ff, g2 = C_FF, 1 / R2_PLAN
     comp = np.array([1.125, -0.125, -0.375, -0.625]) * k1 / R2_PLAN
@@ -188,7 +218,7 @@ def derive(gain1, gbw1, cin1, gain2, gbw2, cin2, excess):
         shunts = [shunt_for(abs(g)) for g in comp]
         networks = [bridged_t(s) for s in shunts]
         g2_total = g2_sink + sum(n[2] for n in networks)
-        int2 = integrator(C2, g2_total, c_ff + cin2, gain2, gbw2)
+        int2 = integrator(C2, g2_total, c_ff + cin2 + vg2_body(1 / g2), gain2, gbw2)
         paths = {"r_tap": 1 / g_fir, "fir_delay": fir_delay, "comp_delay": [n[1] for n in networks]}
 
         # basis responses: one per unknown, each for a unit value
@@ -253,14 +283,15 @@ def main(argv=None):
     for name, c in (("C1", C1), ("C2", C2), ("C_ff", values["c_ff"])):
         side = square_side(c) * 1e6
         print(f"  {name} = {c * 1e15:.1f} fF, cap_cmim w = l = {side:.2f} um")
-    print(f"  R2 = {values['r2'] / 1e3:.1f} kohm, 8 segments of l = {segment_length(values['r2']) * 1e6:.2f} um")
+    print(f"  R2 = {values['r2'] / 1e3:.1f} kohm, {SEGMENTS} segments of l = {segment_length(values['r2']) * 1e6:.2f} um")
+    print(f"  FIR tap = {R_TAP / 1e3:.0f} kohm, {TAP_SEGMENTS} x l = {segment_length(R_TAP, TAP_SEGMENTS) * 1e6:.2f} um")
     for k, (g, shunt, delay) in enumerate(zip(values["comp"], values["shunts"], values["comp_delay"])):
         sign = "+" if g > 0 else "-"
-        segments = SEGMENTS if shunt > 200e3 else 1
-        length = single_length(shunt / segments) * 1e6
+        length = segment_length(shunt, TAP_SEGMENTS) * 1e6
         print(f"  comp tap {k}: sign {sign}, R_eff = {1 / abs(g) / 1e6:.3f} Mohm, shunt = {shunt / 1e3:.1f} kohm "
-              f"({segments} x l = {length:.2f} um), delay {delay * 1e9:.2f} ns")
-    print(f"  bridged-T arm = {ARM / 1e3:.0f} kohm, 8 segments of l = {segment_length(ARM) * 1e6:.2f} um")
+              f"({TAP_SEGMENTS} x l = {length:.2f} um), delay {delay * 1e9:.2f} ns")
+    print(f"  bridged-T arm = {ARM / 1e3:.0f} kohm, {TAP_SEGMENTS} x l = {segment_length(ARM, TAP_SEGMENTS) * 1e6:.2f} um")
+    print(f"  body capacitance on VG1 {vg1_body() * 1e15:.1f} fF, on VG2 {vg2_body(values['r2']) * 1e15:.1f} fF")
     return 0
 
 

@@ -8,7 +8,7 @@ from orpine import blocks, measure, model
 from orpine.deck import ROOT, DeckError, compose, run
 from orpine.model_bench import BenchError, corner_model, environment
 
-# The model runs beside the transistors at this input only
+# The model runs beside the transistors at this input only, and never beside a mismatch sample
 AGREEMENT_VIN = 0.5
 
 
@@ -36,12 +36,13 @@ def main():
         print(f"running {deck}", flush=True)
         run(deck, "run.log")
 
-        # Measure it, and at the agreement input run the model beside it
+        # Measure it, and at the agreement input of the nominal run the model beside it
         parameters = measure.read_parameters(folder / "mod.par")
         record = measure.read_record(folder / "mod.dat")
         print(f"read {len(record['time'])} rows up to {record['time'][-1] * 1e6:.4f} us", flush=True)
         figures = measure.measure(parameters, record)
-        if abs(vin - AGREEMENT_VIN) < 1e-9:
+        sample = os.environ.get("SIGNOFF_SEED", "")
+        if abs(vin - AGREEMENT_VIN) < 1e-9 and not sample:
             figures.update(agreement(folder, header, netlist, parameters, record, vin))
         figures = measure.checked(figures)
     except (BenchError, DeckError, measure.MeasureError, blocks.BlocksError, model.ModelError) as error:

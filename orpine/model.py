@@ -25,12 +25,12 @@ NAMES = (
     "a1", "gbw1_hz", "vos1_v", "swing1_v",
     "a2", "gbw2_hz", "vos2_v", "swing2_v",
     "comp_vos_v", "comp_delay_s", "t_sample_s", "t_retime_s", "t_dac_s",
-    "noise_v2_hz",
+    "noise_v2_hz", "r_source_ohm", "r_ref_ohm",
 )
 
 # netlist values per side
-R2 = 1.253e6
-COMP_R_EFF = (1.433e6, 7.109e6, 7.030e6, 3.646e6)
+R2 = 1.2544e6
+COMP_R_EFF = (1.447e6, 7.162e6, 6.921e6, 3.656e6)
 
 # open-loop impulse: the bit of this cycle is flipped in an alternating pattern
 FLIPPED_CYCLE = 10
@@ -45,7 +45,7 @@ def nominal_parameters():
     # These are the plan's typical values, for tests and development, not the figures of
     # a corner: netlist passives, the loaded OTA figures at tt that the coefficient
     # derivation uses, and the line delays of its RC ladders.
-    g_fir, fir_delay, g_fir_sink = coefficients.line_network(coefficients.R_TAP)
+    g_fir, fir_delay, g_fir_sink = coefficients.tap_network()
     g_r2, r2_delay, g_r2_sink = coefficients.line_network(R2)
     values = {
         "period_s": 325.52e-9,
@@ -68,8 +68,8 @@ def nominal_parameters():
         "c1_f": coefficients.C1,
         "c2_f": coefficients.C2,
         "c_ff_f": coefficients.C_FF,
-        "cin1_f": 712e-15,
-        "cin2_f": 326e-15,
+        "cin1_f": 712e-15 + coefficients.vg1_body(),
+        "cin2_f": 326e-15 + coefficients.vg2_body(R2),
         "a1": 10 ** (67.3 / 20),
         "gbw1_hz": 64.4e6,
         "vos1_v": 0.0,
@@ -84,6 +84,8 @@ def nominal_parameters():
         "t_retime_s": 10e-9,
         "t_dac_s": 11e-9,
         "noise_v2_hz": 8e-15,
+        "r_source_ohm": 0.0,
+        "r_ref_ohm": 0.0,
     })
     return {name: float(values[name]) for name in NAMES}
 

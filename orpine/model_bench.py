@@ -8,12 +8,16 @@ from pathlib import Path
 import numpy as np
 
 from orpine import blocks, model, sndr
-from orpine.deck import DeckError
+from orpine.deck import ROOT, DeckError
 
 VREF = 1.0
 AMPLITUDE_FS = 0.5
 SETTLE = 512
 RECORDS = 8
+
+# The whole-circuit deck drives the macro through these resistors, one a side
+DRIVE_DECK = ROOT / "benches" / "mod.sp"
+DRIVE_RESISTORS = {"r_source_ohm": ("RSP", "RSN"), "r_ref_ohm": ("RRP", "RRN")}
 
 # Block figures in the units of the log, from the model's SI parameters
 SHOWN = {
@@ -34,6 +38,8 @@ SHOWN = {
     "c1_pf": lambda v: v["c1_f"] * 1e12,
     "c2_pf": lambda v: v["c2_f"] * 1e12,
     "c_ff_pf": lambda v: v["c_ff_f"] * 1e12,
+    "r_source_kohm": lambda v: v["r_source_ohm"] / 1e3,
+    "r_ref_ohm": lambda v: v["r_ref_ohm"],
 }
 
 
@@ -51,12 +57,32 @@ def environment():
     return folder, header, netlist
 
 
+def drive_resistances(deck=DRIVE_DECK):
+    """Source and reference resistance a side, read from the whole-circuit deck."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"{deck} is missing")
+    elements = {}
+    for line in deck.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper() in sum(DRIVE_RESISTORS.values(), ()):
+            elements[words[0].upper()] = blocks.spice_number(words[3])
+    values = {}
+    for name, (positive, negative) in DRIVE_RESISTORS.items():
+        if positive not in elements or negative not in elements:
+            raise BenchError(f"{deck.name} has no {positive} and {negative} of four fields each")
+        if elements[positive] != elements[negative]:
+            raise BenchError(f"{deck.name}: {positive} and {negative} differ")
+        values[name] = elements[positive]
+    return values
+
+
 def corner_model(folder, header, netlist):
     """Simulate the blocks at the corner, write the model's parameters and build it."""
     folder = Path(folder)
     print(f"simulating the blocks in {folder / 'blocks'}", flush=True)
     figures = blocks.characterise(folder / "blocks", header, netlist)
-    values = {"period_s": blocks.PERIOD_S, "vref_v": VREF}
+    values = {"period_s": blocks.PERIOD_S, "vref_v": VREF, **drive_resistances()}
     values.update({name: figures[name] for name in model.NAMES if name in figures})
     if missing := [name for name in model.NAMES if name not in values]:
         raise BenchError(f"the block runs gave no {', '.join(missing)}")

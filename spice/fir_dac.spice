@@ -1,28 +1,11 @@
 * FIR feedback and compensation DAC
 
-* 500 kohm arm, eight segments so the body capacitance stays distributed
+* 500 kohm arm in one piece
+* Its body capacitance sits half at each end, and the coefficient derivation counts the
+* half on the virtual ground.
 .subckt fir_arm500k P M BODY
-XR1 P n1 BODY rppd w=0.5e-6 l=122.80e-6 b=0
-XR2 n1 n2 BODY rppd w=0.5e-6 l=122.80e-6 b=0
-XR3 n2 n3 BODY rppd w=0.5e-6 l=122.80e-6 b=0
-XR4 n3 n4 BODY rppd w=0.5e-6 l=122.80e-6 b=0
-XR5 n4 n5 BODY rppd w=0.5e-6 l=122.80e-6 b=0
-XR6 n5 n6 BODY rppd w=0.5e-6 l=122.80e-6 b=0
-XR7 n6 n7 BODY rppd w=0.5e-6 l=122.80e-6 b=0
-XR8 n7 M BODY rppd w=0.5e-6 l=122.80e-6 b=0
+XR1 P M BODY rppd w=0.5e-6 l=984.34e-6 b=0
 .ends fir_arm500k
-
-* 1154 kohm shunt of tap 0
-.subckt fir_shunt1154k P M BODY
-XR1 P n1 BODY rppd w=0.5e-6 l=283.67e-6 b=0
-XR2 n1 n2 BODY rppd w=0.5e-6 l=283.67e-6 b=0
-XR3 n2 n3 BODY rppd w=0.5e-6 l=283.67e-6 b=0
-XR4 n3 n4 BODY rppd w=0.5e-6 l=283.67e-6 b=0
-XR5 n4 n5 BODY rppd w=0.5e-6 l=283.67e-6 b=0
-XR6 n5 n6 BODY rppd w=0.5e-6 l=283.67e-6 b=0
-XR7 n6 n7 BODY rppd w=0.5e-6 l=283.67e-6 b=0
-XR8 n7 M BODY rppd w=0.5e-6 l=283.67e-6 b=0
-.ends fir_shunt1154k
 
 .subckt fir_dac V0 V0B CKD CKDB RLS_H RLSB_H EN_H ENB_H VREFP VREFN VG1P VG1N VG2P VG2N AVDD AVSS
 
@@ -47,33 +30,33 @@ XF2n a2 VG1N AVSS fir_arm500k
 XF3p b3 VG1P AVSS fir_arm500k
 XF3n a3 VG1N AVSS fir_arm500k
 
-* compensation tap 0, sign +: VREFN into the VG2P side for v = 1, 1.433 Mohm
+* compensation tap 0, sign +: VREFN into the VG2P side for v = 1, 1.447 Mohm
 XC0pa b0 m0p AVSS fir_arm500k
 XC0pb m0p VG2P AVSS fir_arm500k
 XC0na a0 m0n AVSS fir_arm500k
 XC0nb m0n VG2N AVSS fir_arm500k
-XC0s m0p m0n AVSS fir_shunt1154k
+XC0s m0p m0n AVSS rppd w=0.5e-6 l=2179.31e-6 b=0
 
-* compensation tap 1, sign -: VREFP into the VG2P side for v = 1, 7.109 Mohm
+* compensation tap 1, sign -: VREFP into the VG2P side for v = 1, 7.162 Mohm
 XC1pa a1 m1p AVSS fir_arm500k
 XC1pb m1p VG2P AVSS fir_arm500k
 XC1na b1 m1n AVSS fir_arm500k
 XC1nb m1n VG2N AVSS fir_arm500k
-XC1s m1p m1n AVSS rppd w=0.5e-6 l=160.25e-6 b=0
+XC1s m1p m1n AVSS rppd w=0.5e-6 l=155.97e-6 b=0
 
-* compensation tap 2, sign -: VREFP into the VG2P side for v = 1, 7.030 Mohm
+* compensation tap 2, sign -: VREFP into the VG2P side for v = 1, 6.921 Mohm
 XC2pa a2 m2p AVSS fir_arm500k
 XC2pb m2p VG2P AVSS fir_arm500k
 XC2na b2 m2n AVSS fir_arm500k
 XC2nb m2n VG2N AVSS fir_arm500k
-XC2s m2p m2n AVSS rppd w=0.5e-6 l=163.16e-6 b=0
+XC2s m2p m2n AVSS rppd w=0.5e-6 l=166.34e-6 b=0
 
-* compensation tap 3, sign -: VREFP into the VG2P side for v = 1, 3.646 Mohm
+* compensation tap 3, sign -: VREFP into the VG2P side for v = 1, 3.656 Mohm
 XC3pa a3 m3p AVSS fir_arm500k
 XC3pb m3p VG2P AVSS fir_arm500k
 XC3na b3 m3n AVSS fir_arm500k
 XC3nb m3n VG2N AVSS fir_arm500k
-XC3s m3p m3n AVSS rppd w=0.5e-6 l=371.88e-6 b=0
+XC3s m3p m3n AVSS rppd w=0.5e-6 l=370.38e-6 b=0
 
 * wire load estimate
 Cwa0 a0 AVSS 5f

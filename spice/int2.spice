@@ -2,23 +2,23 @@
 
 .subckt int2 X1P X1N VGP VGN OUTP OUTN QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
 
-* R2, 1.253 Mohm in eight segments
-XR2pa X1P r2p1 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pb r2p1 r2p2 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pc r2p2 r2p3 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pd r2p3 r2p4 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pe r2p4 r2p5 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pf r2p5 r2p6 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2pg r2p6 r2p7 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2ph r2p7 VGP AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2na X1N r2n1 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nb r2n1 r2n2 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nc r2n2 r2n3 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nd r2n3 r2n4 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2ne r2n4 r2n5 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nf r2n5 r2n6 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2ng r2n6 r2n7 AVSS rppd w=0.5e-6 l=308.12e-6 b=0
-XR2nh r2n7 VGN AVSS rppd w=0.5e-6 l=308.12e-6 b=0
+* R2, 1.255 Mohm in eight segments
+XR2pa X1P r2p1 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pb r2p1 r2p2 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pc r2p2 r2p3 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pd r2p3 r2p4 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pe r2p4 r2p5 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pf r2p5 r2p6 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2pg r2p6 r2p7 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2ph r2p7 VGP AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2na X1N r2n1 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nb r2n1 r2n2 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nc r2n2 r2n3 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nd r2n3 r2n4 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2ne r2n4 r2n5 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nf r2n5 r2n6 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2ng r2n6 r2n7 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
+XR2nh r2n7 VGN AVSS rppd w=0.5e-6 l=308.49e-6 b=0
 
 * feed-forward capacitors, 0.75 pF
 XCffp X1P VGP cap_cmim w=22.31e-6 l=22.31e-6

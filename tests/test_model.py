@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 sys.path.insert(0, str(ROOT))
-from orpine import coefficients, model  # noqa: E402
+from orpine import coefficients, measure, model  # noqa: E402
 
 TARGET = np.arange(2, 10)                    # l[n] = n + 1 of NTF (1 - z^-1)^2
 
@@ -30,7 +30,7 @@ def parameter_file(folder, name, **changes):
 
 def derivation_with_ideal_otas():
     # Sampled response of the coefficient derivation's own integration, OTAs ideal
-    g_fir, fir_delay, g_fir_sink = coefficients.line_network(coefficients.R_TAP)
+    g_fir, fir_delay, g_fir_sink = coefficients.tap_network()
     g_r2, delay_r2, g_r2_sink = coefficients.line_network(model.R2)
     comp = np.array([1, -1, -1, -1]) / np.array(model.COMP_R_EFF)
     networks = [coefficients.bridged_t(coefficients.shunt_for(abs(g))) for g in comp]
@@ -80,6 +80,38 @@ def test_dc_mean(vvp, folder, ideal):
     mean = bits[512:].mean()
     print(f"{'ideal' if ideal else 'nominal'} loop at +0.5 V: mean {mean:.5f}")
     assert abs(mean / 0.5 - 1) < 0.003
+
+
+def test_source_resistance_divides_input(vvp, folder):
+    # The bench's 1 kohm a side and the input resistor form a divider, so the triangular mean
+    # of the mod bench's window falls by R_source / (R_in + R_source) at +0.5 FS.
+    source = 1e3
+    means = {}
+    for ohms in (0.0, source):
+        values = parameter_file(folder, f"source_{ohms:.0f}", r_source_ohm=ohms)
+        bits = model.run(vvp, values, folder, measure.BITS, dc_v=0.5, name=f"source_{ohms:.0f}")
+        means[ohms] = measure.triangular_mean(bits[measure.DISCARD:])
+    expected = means[0.0] * source / (coefficients.R_IN + source)
+    moved = means[0.0] - means[source]
+    print(f"mean without source {means[0.0]:.5f}, with {means[source]:.5f}: moved {100 * moved:.4f} % FS, "
+          f"divider {100 * expected:.4f} % FS")
+    assert abs(moved - expected) < 0.0005
+
+
+def test_reference_resistance_divides_span(vvp, folder):
+    # 100 ohm a side in series with every tap's load lowers the span, so the mean rises.
+    loads = 4 * model.nominal_parameters()["g_fir_sink_s"] + sum(
+        model.nominal_parameters()[f"g_comp_sink{k}_s"] for k in range(4))
+    means = {}
+    for ohms in (0.0, 100.0):
+        values = parameter_file(folder, f"reference_{ohms:.0f}", r_ref_ohm=ohms)
+        bits = model.run(vvp, values, folder, measure.BITS, dc_v=0.5, name=f"reference_{ohms:.0f}")
+        means[ohms] = measure.triangular_mean(bits[measure.DISCARD:])
+    expected = means[0.0] * 100.0 * loads
+    moved = means[100.0] - means[0.0]
+    print(f"mean without reference resistance {means[0.0]:.5f}, with {means[100.0]:.5f}: "
+          f"moved {100 * moved:.4f} % FS, expected {100 * expected:.4f} % FS")
+    assert abs(moved - expected) < 0.0005
 
 
 def test_noise_sets_in_band_floor(vvp, folder):

@@ -66,6 +66,9 @@ Gsw2 VG2N VG2P SW 0 1
 .nodeset v(X1P)={0.62*vdd} v(X1N)={0.62*vdd} v(QP)={0.62*vdd} v(QN)={0.62*vdd}
 .nodeset v(VG1P)=1.5 v(VG1N)=1.5 v(VG2P)=1.55 v(VG2N)=1.55
 
+.csparam swing_test_a={10u*vdd}
+.csparam swing_test_neg_a={-10u*vdd}
+
 .control
 set num_threads=1
 save v(X1P) v(X1N) v(VG1P) v(VG1N) v(QP) v(QN) v(VG2P) v(VG2N) v(VCMO) v(INP) v(INN)
@@ -133,9 +136,11 @@ wrdata x1_noise.dat onoise_spectrum
 
 * Swing of each OTA: the differential output at which its incremental gain has
 * fallen to half of that at zero, the smaller of the two directions. Each sweep
-* starts from zero so that it begins at the easy operating point.
+* starts from zero so that it begins at the easy operating point. It ends at 10 uA a
+* volt of AVDD, where the servo would need an output of the whole supply, so the knee
+* lies inside it at any supply and corner.
 save v(X1P) v(X1N) v(VG1P) v(VG1N) v(QP) v(QN) v(VG2P) v(VG2N)
-dc vsw 0 18u 0.3u
+dc vsw 0 $&swing_test_a 0.3u
 let x1d = v(x1p) - v(x1n)
 let qd = v(qp) - v(qn)
 let inc1 = abs(deriv(x1d)/deriv(v(vg1p) - v(vg1n)))
@@ -144,7 +149,7 @@ let half1 = inc1[0]/2
 let half2 = inc2[0]/2
 meas dc swing1_hi find x1d when inc1=$&half1 cross=1
 meas dc swing2_hi find qd when inc2=$&half2 cross=1
-dc vsw 0 -18u -0.3u
+dc vsw 0 $&swing_test_neg_a -0.3u
 let x1d = v(x1p) - v(x1n)
 let qd = v(qp) - v(qn)
 let inc1 = abs(deriv(x1d)/deriv(v(vg1p) - v(vg1n)))

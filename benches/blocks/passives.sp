@@ -41,24 +41,24 @@ VFSHN FS_GN VG1 0 ac 0.5
 
 * R2, eight segments from x1
 VR2T R2T_0 0 {x1_cm} ac 1
-XR2T1 R2T_0 R2T_1 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2T2 R2T_1 R2T_2 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2T3 R2T_2 R2T_3 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2T4 R2T_3 R2T_4 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2T5 R2T_4 R2T_5 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2T6 R2T_5 R2T_6 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2T7 R2T_6 R2T_7 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2T8 R2T_7 R2T_G 0 rppd w=0.5e-6 l=308.12e-6 b=0
+XR2T1 R2T_0 R2T_1 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2T2 R2T_1 R2T_2 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2T3 R2T_2 R2T_3 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2T4 R2T_3 R2T_4 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2T5 R2T_4 R2T_5 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2T6 R2T_5 R2T_6 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2T7 R2T_6 R2T_7 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2T8 R2T_7 R2T_G 0 rppd w=0.5e-6 l=308.49e-6 b=0
 VR2TH R2T_G VG2 0
 VR2S R2S_0 0 {x1_cm}
-XR2S1 R2S_0 R2S_1 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2S2 R2S_1 R2S_2 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2S3 R2S_2 R2S_3 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2S4 R2S_3 R2S_4 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2S5 R2S_4 R2S_5 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2S6 R2S_5 R2S_6 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2S7 R2S_6 R2S_7 0 rppd w=0.5e-6 l=308.12e-6 b=0
-XR2S8 R2S_7 R2S_G 0 rppd w=0.5e-6 l=308.12e-6 b=0
+XR2S1 R2S_0 R2S_1 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2S2 R2S_1 R2S_2 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2S3 R2S_2 R2S_3 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2S4 R2S_3 R2S_4 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2S5 R2S_4 R2S_5 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2S6 R2S_5 R2S_6 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2S7 R2S_6 R2S_7 0 rppd w=0.5e-6 l=308.49e-6 b=0
+XR2S8 R2S_7 R2S_G 0 rppd w=0.5e-6 l=308.49e-6 b=0
 VR2SH R2S_G VG2 0 ac 1
 
 * compensation taps: switch on, two arms a side and the shunt, as in fir_dac
@@ -70,56 +70,48 @@ XNA B MN AVSS fir_arm500k
 XNB MN GP AVSS fir_arm500k
 XS MP MN AVSS rppd w=0.5e-6 l={shunt_l} b=0
 .ends comp_tap
-.subckt comp_tap0 P N GP GN EN ENB AVDD AVSS
-XSW AVDD AVSS EN ENB A B P N AVDD AVSS dac_sw
-XPA A MP AVSS fir_arm500k
-XPB MP GN AVSS fir_arm500k
-XNA B MN AVSS fir_arm500k
-XNB MN GP AVSS fir_arm500k
-XS MP MN AVSS fir_shunt1154k
-.ends comp_tap0
 
 VC0TP C0T_P 0 2.0 ac 0.5
 VC0TN C0T_N 0 1.0 ac 0.5 180
-XC0T C0T_P C0T_N C0T_GP C0T_GN EN ENB AVDD 0 comp_tap0
+XC0T C0T_P C0T_N C0T_GP C0T_GN EN ENB AVDD 0 comp_tap shunt_l=2179.31e-6
 VC0THP C0T_GP VG2 0
 VC0THN C0T_GN VG2 0
 VC0SP C0S_P 0 2.0
 VC0SN C0S_N 0 1.0
-XC0S C0S_P C0S_N C0S_GP C0S_GN EN ENB AVDD 0 comp_tap0
+XC0S C0S_P C0S_N C0S_GP C0S_GN EN ENB AVDD 0 comp_tap shunt_l=2179.31e-6
 VC0SHP C0S_GP VG2 0 ac 0.5 180
 VC0SHN C0S_GN VG2 0 ac 0.5
 
 VC1TP C1T_P 0 2.0 ac 0.5
 VC1TN C1T_N 0 1.0 ac 0.5 180
-XC1T C1T_P C1T_N C1T_GP C1T_GN EN ENB AVDD 0 comp_tap shunt_l=160.25e-6
+XC1T C1T_P C1T_N C1T_GP C1T_GN EN ENB AVDD 0 comp_tap shunt_l=155.97e-6
 VC1THP C1T_GP VG2 0
 VC1THN C1T_GN VG2 0
 VC1SP C1S_P 0 2.0
 VC1SN C1S_N 0 1.0
-XC1S C1S_P C1S_N C1S_GP C1S_GN EN ENB AVDD 0 comp_tap shunt_l=160.25e-6
+XC1S C1S_P C1S_N C1S_GP C1S_GN EN ENB AVDD 0 comp_tap shunt_l=155.97e-6
 VC1SHP C1S_GP VG2 0 ac 0.5 180
 VC1SHN C1S_GN VG2 0 ac 0.5
 
 VC2TP C2T_P 0 2.0 ac 0.5
 VC2TN C2T_N 0 1.0 ac 0.5 180
-XC2T C2T_P C2T_N C2T_GP C2T_GN EN ENB AVDD 0 comp_tap shunt_l=163.16e-6
+XC2T C2T_P C2T_N C2T_GP C2T_GN EN ENB AVDD 0 comp_tap shunt_l=166.34e-6
 VC2THP C2T_GP VG2 0
 VC2THN C2T_GN VG2 0
 VC2SP C2S_P 0 2.0
 VC2SN C2S_N 0 1.0
-XC2S C2S_P C2S_N C2S_GP C2S_GN EN ENB AVDD 0 comp_tap shunt_l=163.16e-6
+XC2S C2S_P C2S_N C2S_GP C2S_GN EN ENB AVDD 0 comp_tap shunt_l=166.34e-6
 VC2SHP C2S_GP VG2 0 ac 0.5 180
 VC2SHN C2S_GN VG2 0 ac 0.5
 
 VC3TP C3T_P 0 2.0 ac 0.5
 VC3TN C3T_N 0 1.0 ac 0.5 180
-XC3T C3T_P C3T_N C3T_GP C3T_GN EN ENB AVDD 0 comp_tap shunt_l=371.88e-6
+XC3T C3T_P C3T_N C3T_GP C3T_GN EN ENB AVDD 0 comp_tap shunt_l=370.38e-6
 VC3THP C3T_GP VG2 0
 VC3THN C3T_GN VG2 0
 VC3SP C3S_P 0 2.0
 VC3SN C3S_N 0 1.0
-XC3S C3S_P C3S_N C3S_GP C3S_GN EN ENB AVDD 0 comp_tap shunt_l=371.88e-6
+XC3S C3S_P C3S_N C3S_GP C3S_GN EN ENB AVDD 0 comp_tap shunt_l=370.38e-6
 VC3SHP C3S_GP VG2 0 ac 0.5 180
 VC3SHN C3S_GN VG2 0 ac 0.5
 
