@@ -93,6 +93,40 @@ on the next rising CLK edge. The mean of BS is the input as a fraction of full s
 of 1 counts as +1 and a bit of 0 as -1. The macro has no decimator, so you filter BS yourself,
 for example with a sinc3 filter of length 64.
 
+Input, references and power-up
+------------------------------
+
+The input is resistive. Each side of INP and INN drives R_in, 125 kohm at tt, into the first
+integrator's virtual ground, so your source resistance divides the signal. Each kohm of source
+resistance a side lowers the gain by 0.79 %. The references load VREFP and VREFN with every
+FIR and compensation tap, 14.8 uS a side, and each 100 ohm of reference source resistance a
+side raises the gain by 0.15 %. With the benches' 1 kohm and 100 ohm the gain is low by about
+0.64 %, which is the error of the ``dc_error`` rows at +-0.5 FS. The model figures R_in and
+the tap load from block runs at tt (working tree, 2026-12-24, schematic), and the DC error
+budget (doc/dc_error_budget.rst) books the gain error against the 1 % limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - note
+   * - input resistance, each side
+     - 125 kohm
+     - to the virtual ground at about 1.5 V, tt
+   * - gain error from source resistance
+     - -0.79 % per kohm a side
+     - R_s / (R_in + R_s)
+   * - gain error from reference resistance
+     - +0.15 % per 100 ohm a side
+     - load of 14.8 uS a side
+
+INP, INN, VREFP and VREFN must never rise above AVDD, also while AVDD ramps up or down.
+A pin above AVDD forward-biases the wells of the DAC switches, which sit on AVDD (in the
+whole-circuit bench, an input and references applied at full value ahead of AVDD stopped the
+run 86 ns into the supply ramp). Derive the input and the references from AVDD, or apply them only
+once AVDD is up. The benches ramp all four with AVDD.
+
 Power-down and wake-up
 ----------------------
 
@@ -108,8 +142,8 @@ During reset each integrator's outputs are shorted together and its virtual grou
 shorted together, so the loop starts from zero with every node at its operating common mode,
 and the FIR delay line holds a pattern whose taps cancel. READY rose 11.7 to 12.7 us after PD
 fell in the runs of the table below, against a limit of 20 us. The bitstream is usable from
-READY: over the 256 cycles after it, its mean was within 0.00 % FS of a +0.5 FS input at every
-corner. Discard 32 bits after READY when you need the full DC accuracy, as the ``dc_error``
+READY: over the 256 cycles after it, its mean equalled a +0.5 FS input at every corner. A mean
+of 256 bits moves in steps of 0.78 % FS, so this says only that the error was under one step. Discard 32 bits after READY when you need the full DC accuracy, as the ``dc_error``
 row does. If DVDD fails while AVDD stays up, a detector forces power-down within about 50 ns
 and clears the release, and READY rises again 37 cycles after DVDD returns.
 

@@ -124,6 +124,24 @@ Loop impulse 22 % short in slope
    the common modes sit at VCMO, checks that they do, and measures at a quarter of the
    reference span.
 
+FIR and compensation arms in one piece
+   The FIR arms, the compensation arms and their shunts were 203 rppd segments, 69 % of the
+   macro's rppd instances, and a whole-circuit time point costs in proportion to the
+   instances. Each is now one rppd piece (28 in all). A single piece puts half of its body
+   capacitance at each end, so it has no transfer delay: a 500 kohm arm in one piece delays
+   by 0.007 ns at 100 kHz against 7.73 ns in eight (ngspice AC, tt), at the same resistance
+   within 7 ohm. The derivation now models each network as drawn and counts the body
+   capacitance at the virtual-ground ends (200 fF on VG1, 203 fF on VG2) in the integrators'
+   node capacitance, and the model adds the same to its virtual-ground capacitances.
+   The first derivation put a quarter of a one-piece shunt's capacitance on the T's midpoint
+   where the element puts half, so tap 0 came out at 23.4 ns against 31.0 ns measured, and
+   ``loop_impulse`` read l[1] = 1.9713 and 1.43 % at tt (``signoff sim ... loop_impulse
+   --corner tt`` on the working tree, 2026-12-24). With the shunt's half on the midpoint the
+   derivation gives every tap's delay within 0.2 ns of the measured two-port, the shunts of
+   1106.8, 79.3, 84.6 and 188.2 kohm and R2 of 1254.4 kohm, and ``loop_impulse`` reads
+   l[1] = 2.0016 and 0.511 % at tt, against 2.0014 and 0.504 % with the eight-segment arms
+   (the same command after the netlists were regenerated, schematic with int1 extracted).
+
 CMFB start-up slower than the wake-up
    ``cmfb_rd`` senses the output common mode through 10 Mohm dividers whose rppd body
    capacitance (about 1.8 pF a side) charged from 0 V after power-down, so x1 and q stayed near
@@ -218,6 +236,27 @@ Loop bench on a false operating point
    with x1 at 2.86 V while the CMFB sense node sat at 1.77 V, which is not a DC solution, and
    the margin was taken around it. The bench now gives Newton the working common modes as a
    nodeset and stops without loop data when x1's common mode is more than 0.1 V from VCMO.
+
+No operating point at ss, -40 C and 3.6 V
+   ``int1_loop`` and ``int2_loop`` found no operating point at ss, -40 C and AVDD 3.6 V:
+   plain Newton failed, the dynamic and true gmin stepping that followed it failed with a
+   singular matrix on int1's CMFB divider and the FIR arms, and the transient operating point
+   had not finished after 15 minutes. The circuit is sound there: a scratch copy of the deck
+   with ``option noopiter`` found the point by gmin stepping in 5.5 s (x1 and q common modes
+   within 5 mV of VCMO). The swing sweep's first point then failed in the same way until the
+   bench was given the working common modes as a nodeset, as ``int1_alone`` and the model's
+   loop deck have. Both benches now set ``option noopiter`` and the nodeset, and ran there in
+   about 2.3 minutes each (OTA1 67.5 dB, 146 MHz, 71.7 and 81.8 degrees; OTA2 72.8 dB,
+   48.3 MHz, 87.2 and 92.4 degrees; ``signoff sim ... int1_loop --corner ss_cold --at
+   vdd=3.6 --at temp=-40`` and the same for ``int2_loop`` on the working tree, 2026-12-24,
+   schematic with int1 extracted).
+
+Swing sweep shorter than the swing
+   At ss, -40 C, AVDD 3.6 V and DVDD 1.08 V the model's loop deck stopped with 'measure
+   swing1_lo find(AT): out of interval', because the OTA swing there lies beyond the 1.8 V
+   differential that a fixed +-18 uA sweep reaches. The swing sweeps of the loop deck,
+   ``int1_loop`` and ``int2_loop`` now end at 10 uA for each volt of AVDD, where the servo
+   would need an output of the whole supply, so the knee lies inside the sweep at any supply.
 
 Whole-circuit CPU
 -----------------
