@@ -19,9 +19,9 @@ C {lab_pin.sym} 20 230 0 1 {name=mnes lab=VREFN}
 C {lab_pin.sym} 20 200 0 1 {name=mneb lab=AVSS}
 T {one inverter a side between rp and rn. The PMOS passes
 2.0 V and the NMOS 1.0 V, so single devices do. The 1 V
-between rp and rn is less than the two thresholds, so
-each side breaks before it makes and no current flows
-from VREFP to VREFN} 400 -420 0 0 0.3 0.3 {}
+between rp and rn is about the sum of the two thresholds,
+so the crowbar current as the gate crosses is at most 1 uA
+(ff, 95 C) and nothing flows from VREFP to VREFN at rest} 400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MPA l=0.45u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=mpat lab=rp}
 C {lab_pin.sym} 380 -200 0 0 {name=mpag lab=DB}
@@ -42,16 +42,21 @@ C {lab_pin.sym} 820 170 0 1 {name=mnbt lab=B}
 C {lab_pin.sym} 780 200 0 0 {name=mnbg lab=D}
 C {lab_pin.sym} 820 230 0 1 {name=mnbs lab=rn}
 C {lab_pin.sym} 820 200 0 1 {name=mnbb lab=AVSS}
-T {PMOS wells on VREFP. On AVDD the body effect more
-than doubles Ron at 3.6 V. AVDD is left unconnected} 0 420 0 0 0.3 0.3 {}
+T {PMOS wells on VREFP. On AVDD the body effect nearly
+doubles Ron at 3.6 V. AVDD is left unconnected, and the
+cell draws nothing from it} 0 420 0 0 0.3 0.3 {}
+T {Ron under 500 ohm at every corner: 32u and 16u switches
+behind 128u and 64u feed devices give 317 ohm at 2.0 V and
+151 ohm at 1.0 V at ss_cold} 400 420 0 0 0.3 0.3 {}
 T {feed-forward from the opposite data line. Without it the
 gate overlap kicks A and B 0.6 V the wrong way before each
-edge, and the references must supply the charge back, which
-doubled the tap edge spread} 1200 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CA model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+edge, the references supply the charge back through their
+100 ohm, and the tap edge spread doubles. 54 fF gave the
+least spread at tt (37 fF: 16 ps, 54 fF: 12 ps, 74 fF: 13 ps)} 1200 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CA model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=cap lab=D}
 C {lab_pin.sym} 1200 30 0 1 {name=cam lab=A}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CB model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CB model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=cbp lab=DB}
 C {lab_pin.sym} 1400 30 0 1 {name=cbm lab=B}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=D}
