@@ -27,9 +27,11 @@ XR8 n7 M BODY rppd w=0.5e-6 l=283.67e-6 b=0
 .subckt fir_dac V0 V0B CKD CKDB RLS_H RLSB_H EN_H ENB_H VREFP VREFN VG1P VG1N VG2P VG2N AVDD AVSS
 
 * delay line, reset to v[n-1..n-3] = 0, 1, 0
-Xff1 V0 CKD CKDB RLSB_H AVSS v1 v1b AVDD AVSS dff_ms
+* The flip-flop has a set only. Stages 1 and 3 take the inverted input and swap
+* their outputs, so that their set gives v = 0.
+Xff1 V0B CKD CKDB AVSS RLSB_H v1b v1 AVDD AVSS dff_ms
 Xff2 v1 CKD CKDB AVSS RLSB_H v2 v2b AVDD AVSS dff_ms
-Xff3 v2 CKD CKDB RLSB_H AVSS v3 v3b AVDD AVSS dff_ms
+Xff3 v2b CKD CKDB AVSS RLSB_H v3b v3 AVDD AVSS dff_ms
 
 * tap switches, a = VREFP and b = VREFN for v = 1
 Xsw0 V0 V0B EN_H ENB_H a0 b0 VREFP VREFN AVDD AVSS dac_sw
