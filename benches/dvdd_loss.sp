@@ -19,14 +19,16 @@ VAVDD AVDD 0 pwl(0 0 0.2u {vdd})
 VDVDD DVDD 0 pwl(0 0 0.2u {dvdd} {tloss} {dvdd} {tloss + tedge} 0 {treturn} 0 {treturn + tedge} {dvdd})
 
 * input through 1 kohm a side, 1.5 V common mode
-VINP SRCP 0 {1.5 + vin/2}
-VINN SRCN 0 {1.5 - vin/2}
+* The input and the references ramp with AVDD, as the datasheet asks: applied at full
+* value from the start, they stopped the run 68 ns into the ramp at tt.
+VINP SRCP 0 pwl(0 0 0.2u {1.5 + vin/2})
+VINN SRCN 0 pwl(0 0 0.2u {1.5 - vin/2})
 RSP SRCP INP 1k
 RSN SRCN INN 1k
 
 * references through 100 ohm
-VREFP REFP_SRC 0 2.0
-VREFN REFN_SRC 0 1.0
+VREFP REFP_SRC 0 pwl(0 0 0.2u 2.0)
+VREFN REFN_SRC 0 pwl(0 0 0.2u 1.0)
 RRP REFP_SRC VREFP 100
 RRN REFN_SRC VREFN 100
 

@@ -104,5 +104,8 @@ echo "vin = $&vin_fs" > mod.par
 echo "period_ns = $&period_ns" >> mod.par
 echo "t_pd_us = $&t_pd_us" >> mod.par
 echo "dvdd = $&dvdd_v" >> mod.par
+
+* Print the run's CPU, time points and iterations for the records
+rusage all
 .endc
 .end

@@ -121,11 +121,13 @@ budget (doc/dc_error_budget.rst) books the gain error against the 1 % limit.
      - +0.15 % per 100 ohm a side
      - load of 14.8 uS a side
 
-INP, INN, VREFP and VREFN must never rise above AVDD, also while AVDD ramps up or down.
-A pin above AVDD forward-biases the wells of the DAC switches, which sit on AVDD (in the
-whole-circuit bench, an input and references applied at full value ahead of AVDD stopped the
-run 86 ns into the supply ramp). Derive the input and the references from AVDD, or apply them only
-once AVDD is up. The benches ramp all four with AVDD.
+INP, INN, VREFP and VREFN must stay between AVSS and AVDD, and VREFN at or below VREFP, also
+while AVDD ramps up or down. INP and INN reach the first integrator's reset switches through
+R_in, and those switches' PMOS wells sit on AVDD, so an input above AVDD forward-biases them
+(in the whole-circuit bench, an input and references applied at full value ahead of AVDD
+stopped the run 86 ns into the supply ramp). The DAC switches' PMOS wells sit on VREFP, and
+their power-down isolation holds only while VREFP stays below AVDD. Derive the input and the
+references from AVDD, or apply them only once AVDD is up. The benches ramp all four with AVDD.
 
 Power-down and wake-up
 ----------------------

@@ -95,6 +95,45 @@ Comparator latch half-way in power-down
    resolved it. PD_H now clears the latch through a third input of the CMP gate, so power-down
    holds CMP low and the bench draws 5.5 nA at the same corner.
 
+Delayed clock without a slow inverter input
+   The inverter after clk_gen's RC delay crossed its threshold over about 10 ns, and every
+   device switching then held the whole circuit's time step short. The RC node now drives only
+   the gate of the evaluating NMOS of a footed dynamic stage, precharged while CK is low, so
+   the stage's output falls in about 2 ns. The cell also carries its own up-shifter, whose
+   pull-down takes its source from the gated clock input, so it has 24 MOS in place of 34 (26
+   and the 8 of its lvl_up). CLK to the rising CKD is 10.77 ns at tt (10.92 before), 15.13 ns
+   at ss_cold and 7.59 ns at ff_hot (12.95 and 9.14 before), and CKD now falls about 2 ns
+   after CLK falls, as the precharge resets the stage. CKD rises at least 6.5 ns after the
+   comparator's decision at every corner, and the decision time moved by under 6 ps (scratch
+   runs of ``benches/blocks/edges.sp`` with the corner headers of ``dac_edge``, schematic,
+   2026-12-24). Tried and dropped: the dynamic node driving CKD directly (CKDB skew 160 to 195
+   ps), positive feedback on the dynamic node ('timestep too small' at the first CKD edge),
+   and a single CK inverter (CK rising in 0.18 to 0.24 ns). On a bench of the shifters,
+   clk_gen and the four flip-flops over 20 cycles, at trtol 3, the new cell took 34.9 s of
+   CPU at tt and 37.6 s at ss_cold against 40.8 and 48.5 s, with about the same time points
+   (7725 against 7841 at tt). At trtol 7 it stopped with 'timestep too small' at the first
+   CKD rise at tt and ss_cold, where the old cell ran through, so the gain comes from the
+   fewer instances and not from longer steps.
+
+Tap switches with fewer devices
+   ``dac_sw`` had four gate drivers and four transmission gates, 24 MOS. It is now two
+   single-device inverters between local reference nodes, with the power-down isolation in
+   the reference feed: a PMOS from VREFP and an NMOS from VREFN, both off with EN low, so no
+   reference current reaches the arms in power-down. The PMOS only ever passes 2.0 V and the
+   NMOS 1.0 V, so single devices hold over the whole supply and temperature range, and at rest
+   nothing flows from VREFP to VREFN (crossover current at most 1.05 uA at ff and 95 C while a
+   gate passes mid-rail). With the PMOS wells on AVDD the 2.0 V path reached 947 ohm at ss,
+   -40 C and 3.6 V, so the wells sit on VREFP. Without more, the gate overlap kicked A and B
+   about 0.6 V the wrong way before each edge and the 100 ohm references gave that charge
+   back, which doubled the edge spread (54 ps at tt); a 54 fF cap_cmim from D to A and from
+   DB to B cancels the kick (spread 12 ps; 20, 28, 37 and 74 fF gave 27, 23, 16 and 13 ps).
+   The cell has 6 MOS and 2 cap_cmim. The switch resistance is 158 to 406 ohm over the corners
+   tried, the worst 406 ohm at ss and 95 C against 430 before. ``dac_edge`` reads 12, 14 and 13
+   ps at tt, ss_cold and ff_hot against 26, 29 and 24, and the whole macro's power-down
+   current at ff_hot is 1.325 uA against 1.329 (``signoff sim ... dac_edge`` and ``mod_pd``
+   on the helper's working tree with the eight-segment arms, 2026-12-24, schematic). A copy of
+   ``dac_edge`` at tt took 213 s of CPU against 269 s with the old cell, side by side.
+
 Whole-circuit simulation
 ------------------------
 
@@ -371,7 +410,8 @@ Whole-circuit run stopping at +-0.75 FS
    were applied at full value while AVDD was still low, and forward-biased the drain-to-well
    junctions of the dac_sw and reset-switch PMOS, where Newton failed. The bench sources now
    ramp with AVDD, as the transceiver's own references do, and both inputs pass the ramp. A
-   real power-up with the references ahead of AVDD would forward-bias the same junctions.
+   real power-up with the references ahead of AVDD would forward-bias the same junctions. The
+   lean tap switches have their PMOS wells on VREFP, so only the reset-switch PMOS remain on AVDD.
 
 DC sweep and crossing tables that read nothing
    The first ``make dc_sweep`` (nine inputs at once, 30 to 37 minutes a run with nine runs and
