@@ -44,11 +44,6 @@ coefficients:
 dc_sweep: all
 	python3 scripts/dc_sweep.py
 
-# overload wake-up and DVDD loss, whole-circuit rows kept outside CI for its time
-.PHONY: long
-long: all
-	signoff run long/orpine_sigma_long.toml
-
 # block benches at the crossing corners, outside CI, into doc/crossings.rst
 crossings: all
 	python3 crossings/run_crossings.py --jobs 4

@@ -99,5 +99,8 @@ if nfail = 0
 else
   echo "loss figures not measured"
 end
+
+* Print the run's CPU, time points and iterations for the records
+rusage all
 .endc
 .end

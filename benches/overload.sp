@@ -81,5 +81,8 @@ echo "t_pd_us = $&t_pd_us" >> overload.par
 echo "dvdd = $&dvdd_v" >> overload.par
 echo "vover = $&vover_fs" >> overload.par
 echo "t_step_us = $&t_step_us" >> overload.par
+
+* Print the run's CPU, time points and iterations for the records
+rusage all
 .endc
 .end

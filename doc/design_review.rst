@@ -325,3 +325,86 @@ Cases met while building the model
      - Listed in ``signoff/pending`` (``model_passives``). ``loop_impulse`` covers the taps on
        transistors.
      - ``loop_impulse``
+
+Review of commit 4e2f6d8
+------------------------
+
+The macro at commit 4e2f6d8 (every row met at every corner except SNDR, int1 drawn and
+extracted, the model beside the circuit) was read by one more reviewer, with the netlists,
+benches, measurement code and the waveforms of a clean-clone CI run, and its CPU was measured
+block by block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 24
+
+   * - id
+     - severity
+     - failing case
+     - fix or finding
+     - covering test or run
+   * - D1
+     - serious
+     - ``model_agree`` compared unlike things: the model left out the bench's 1 kohm source
+       and 100 ohm references, so ``model_diff_pct`` (0.279, 0.254 and 0.315 % FS at tt,
+       ss_cold and ff_hot) was the circuit's own gain error, and a model error could cancel
+       a real one.
+     - The model takes the source and reference resistances a side, read from the
+       whole-circuit deck, into its input and reference paths. Only the nominal run at
+       +0.5 FS runs the model beside the circuit, never a mismatch sample.
+     - ``tests/test_model.py``: with and without the 1 kohm source the triangular mean at
+       +0.5 FS moves by 0.4118 % FS against R_source/(R_in + R_source) of 0.3968 % FS, and
+       100 ohm of reference by 0.0727 against 0.0737 % FS; ``model_agree`` at +0.5 FS
+       (MODEL_DIFF)
+   * - D2
+     - serious
+     - The gain error is 0.58 %, from the 1 kohm source against R_in less the references and
+       switches, while the DC budget booked 0.15 % FS for them. The mismatch row at 0 FS saw
+       neither the gain error nor a mismatch of R_in against the taps.
+     - The budget books the gain error at +0.5 FS (0.33 % FS), the window, and the random
+       terms in quadrature, and OTA1's offset limit falls from 4.0 to 3.1 mV to fit. The
+       datasheet gives R_in a side and the gain error per kohm of source and per 100 ohm of
+       reference. The locked mismatch row runs at +0.5 FS.
+     - ``dc_error_mismatch`` at +0.5 FS, 5 samples (MISMATCH); ``ota1_offset`` at 3.1 mV
+   * - D3
+     - serious
+     - The whole-circuit deck cost 4.1 s of one core a cycle and CI 80 minutes on eight
+       cores, so the overload and DVDD-loss rows stayed outside CI.
+     - Lean clk_gen (24 MOS from 34), dff_ms (27 from 36) and dac_sw (6 MOS and 2 cap_cmim
+       from 24 MOS), and the FIR and compensation arms in one rppd piece each (28 rppd from
+       203) with the coefficients derived again.
+     - side-by-side CPU against 4e2f6d8 (CPU_RATIO); the overload and DVDD-loss rows in
+       ``signoff/orpine_sigma.toml``
+   * - D4
+     - minor
+     - The sequencing fix of C7 lived only in the bench, and the datasheet gave no rule.
+     - The datasheet asks that INP, INN, VREFP and VREFN stay between AVSS and AVDD and VREFN
+       at or below VREFP, also while AVDD ramps. ``dvdd_loss`` now ramps its sources with AVDD
+       too: with the lean tap switches, sources at full value from the start stopped it 68 ns
+       into the ramp at tt.
+     - datasheet, Input, references and power-up
+   * - D5
+     - minor
+     - The 256-bit wake mean resolves 0.78 % FS, so "0.00 % at every corner" meant less than
+       one bit.
+     - Datasheet wording.
+     - datasheet, Power-down and wake-up
+   * - D6
+     - serious
+     - At ss, -40 C, AVDD 3.6 V and DVDD 1.08 V the model's loop deck stopped on its fixed
+       +-18 uA swing sweep, and at ff, -40 C and 3.6 V its edges deck stopped with 'timestep
+       too small' on VREFP; no crossing run held the model bench.
+     - The swing sweeps end at 10 uA a volt of AVDD. The edges deck runs at both corners with
+       the lean clk_gen, whose RC node no longer drives an inverter. The model bench and the
+       corner ss_cold_high (ss, -40 C, 3.6 V, DVDD 1.08 V) are in ``make crossings``.
+     - ``make crossings`` (CROSSINGS); ``signoff sim ... model --corner ss_cold --at vdd=3.6
+       --at temp=-40 --at dvdd=1.08`` ran its block decks through
+   * - D7
+     - serious
+     - At ss, -40 C and 3.6 V ``int1_loop`` and ``int2_loop`` found no operating point and
+       fell back to a transient operating point that had not finished in 15 minutes.
+     - The bench was at fault: the circuit's operating point converges by gmin stepping in
+       5.5 s. Both benches now go straight to gmin stepping and give Newton the working common
+       modes, and ran there in about 2.3 minutes each (OTA1 67.5 dB, 146 MHz, 71.7 and 81.8
+       degrees; OTA2 72.8 dB, 48.3 MHz, 87.2 and 92.4 degrees).
+     - ``int1_loop`` and ``int2_loop`` at ss_cold_high in ``make crossings`` (CROSSINGS)
