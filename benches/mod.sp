@@ -69,10 +69,10 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 * Loosen reltol and use KLU for the whole circuit. At 1e-4 the mod run at tt
 * and +0.5 FS took 59 minutes of one core, and at 1e-3 it gave the same bits.
 * KLU cut a 6 us run from 202 to 156 s.
-* ngspice sets trtol to 1 for the d_cosim bridges; xtrtol=2 sets it to 2, which, with the
-* pacing sources above and a 10 ns maximum step, cuts the time points of the first 16 us
-* (doc/design_notes.rst, Whole-circuit CPU). With the lean switching cells, xtrtol=3 stopped
-* with 'timestep too small' 13.03 us into the run at tt.
+* ngspice sets trtol to 1 for the d_cosim bridges; xtrtol=2 sets it to 2, with the pacing
+* sources above and a 5 ns maximum step (doc/design_notes.rst, Whole-circuit CPU). With the
+* lean switching cells, xtrtol=3 stopped with 'timestep too small' 13.03 us into the run at
+* tt, and a 10 ns step stopped at a CLK edge after 18.9 to 37.1 us at ff_hot.
 .options reltol=1e-3 klu xtrtol=2
 
 .control
@@ -83,7 +83,7 @@ save v(bs) v(ready) v(clk) i(vavdd) i(vdvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.qp) 
 * threshold sits above the bridge's 0.5 DVDD for an unknown level at the start.
 let v_ready_hi = 0.8 * dvdd_v
 stop when v(ready) > $&v_ready_hi
-tran 0.5n $&tstop_s 0 10n uic
+tran 0.5n $&tstop_s 0 5n uic
 let t_pause = vecmax(time)
 if t_pause < tstop_s - 1n
   let t_end = t_pause + nafter_n * period_s

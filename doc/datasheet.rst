@@ -222,10 +222,11 @@ The first integrator as drawn (OTA1, its CMFB, R_in and C1) measures 66731 um2 (
 ``int1.area_um2`` for ``signoff/orpine_sigma_int1.toml`` in the CI run of commit 5185acc,
 drawn layout). The
 rest of the macro is not drawn. An estimate from its devices, made on the netlists of commit
-5185acc, is 0.19 mm2 for the whole macro:
-``scripts/area_estimate.py`` sums a footprint for every device of the netlists (421 MOS, 281
-rppd and 13 cap_cmim), scales the sum by the drawn int1's ratio of area to its own device
+9c7c43a, is 0.19 mm2 for the whole macro (188644 um2):
+``scripts/area_estimate.py`` sums a footprint for every device of the netlists (303 MOS, 106
+rppd and 21 cap_cmim), scales the sum by the drawn int1's ratio of area to its own device
 footprints (0.74), and adds the sequencer's standard cells at 50 % utilisation (1266 um2).
-The rppd resistors are 91 % of the device footprint.
+The rppd resistors are 90 % of the device footprint. The FIR and compensation arms in one
+piece each keep their resistance and so their area.
 
 .. image:: int1_layout.png

@@ -392,6 +392,40 @@ Delayed-clock edges paced, trtol 3
    361c3fe deck, whose netlist had neither the extracted int1 nor the DVDD detector. The 3x
    cut is not reached and ``ci_time`` stays in ``signoff/pending``.
 
+Lean switching cells, trtol 2 and a 10 ns step
+   The cells that switch at every clock edge were 274 of the 423 MOS instances, and the FIR and
+   compensation arms 203 of the 296 rppd. With clk_gen at 24 MOS, dff_ms at 27 (one slave, set
+   only), dac_sw at 6 MOS and 2 cap_cmim, and the arms in one piece each, the macro has 160 MOS
+   in those cells and 122 rppd in all (see the notes above and Loop, FIR and compensation arms in
+   one piece). Every trial below is a copy of the ``mod`` deck at +0.5 FS unless named, cut to its
+   first 16 us, on the working tree, 2026-12-24, on this eight-core machine:
+
+   - without the new flip-flop, at xtrtol 3 and the 5 ns step: two of the nine points of the
+     main row stopped with 'timestep too small', tt at +0.5 FS 13.03 us into the run and
+     ss_cold at 0 FS at 14.01 us, just after the release, on a delayed-clock edge;
+   - the same deck at tt with xtrtol 2, xtrtol 1, a 2 ns step, and plain capacitors in place of
+     the tap switches' cap_cmim, ten runs sharing the machine: 143, 177, 161 and 151 s, each
+     ran through;
+   - the tap switch as four transmission gates driven straight from D and DB (10 MOS, no
+     capacitor) with the new flip-flop, at xtrtol 3: all three tt inputs stopped at 13.03 us, so
+     the capacitors were not the cause;
+   - every new cell, xtrtol 2 and the 5 ns step: all nine points ran, 116 to 149 s, four runs at
+     a time with others on the machine;
+   - at tt, ten runs sharing the machine, against the 4e2f6d8 deck at 186.5 s: xtrtol 2 with the
+     delayed-clock pacing and the 5 ns step 134.7 s, without the pacing 132.3 s, xtrtol 3
+     without the pacing stopped at 13.03 us, xtrtol 2 with the pacing and a 10 ns step 116.0 s
+     (14168 points), without the pacing 120.4 s (12775 points);
+   - xtrtol 2, the pacing and the 10 ns step at all nine points: every one ran, 117 to 142 s with
+     six runs at a time.
+
+   That deck is now ``mod``; the overload and DVDD-loss benches keep trtol 1 and a 2 ns step,
+   as they were run before. Side by side at tt and +0.5 FS over the first 16 us, each run pinned
+   to a core of its own with nothing else on the machine, the 4e2f6d8 deck took 144.0 s (14674
+   accepted and 3737 rejected points, 63151 iterations, 5139 equations) and the new one 93.8 s
+   (14168 and 3990, 62129, 3225): 1.54 times less CPU, 1.91 s against 2.93 s a clock cycle. The
+   time points stay where they were, about 290 a cycle, so the gain comes from the instance
+   count. It is short of 2x, so ``ci_time`` stays in ``signoff/pending``.
+
 Whole-circuit run longer than its rows need
    ``mod`` ran to 20 us plus 292 cycles after the release whatever the READY time, so at tt,
    with READY 12.0 us after the release, about 8 us (7 %) of every run came after the last bit

@@ -73,8 +73,6 @@ The runs outside CI, each on the circuit as it is now unless said otherwise:
 
 | run | limit | value | source and run |
 |---|---|---|---|
-| overload_wake (+-1.2 FS for 64 cycles, then +0.5 FS) | <= 2 % FS | 0.315 % FS (+1.2), 0.327 % FS (-1.2) at tt; x1 peaks 2.5 to 2.7 V while overloaded | schematic, int1 too, `signoff sim long/orpine_sigma_long.toml overload --corner tt` on the working tree, 2026-12-24 |
-| DVDD loss: AVDD current, cycles to READY | <= 2 uA, >= 32 | 0.226 uA, 36.98 cycles at tt | schematic, int1 too, `signoff sim long/orpine_sigma_long.toml dvdd_loss --corner tt` on the working tree, 2026-12-24 |
 | DC sweep, -1 to +1 FS at tt | | all nine inputs converted; error 0.133, 0.291, 0.448 % FS at 0.25, 0.5, 0.75 FS of either sign; overloaded at +-1 FS | schematic, `make dc_sweep` before the present reset, table in `doc/dc_sweep.rst` |
 | crossing corners (five) | the rows' limits | every row met; dac_edge_spread (stretch) 25 to 31 ps | schematic, `make crossings` before the present reset, table in `doc/crossings.rst` |
 
@@ -84,27 +82,18 @@ its cause and fix, in `doc/design_notes.rst`.
 
 ### CI time
 
-The whole-circuit run is the cost of CI: `mod` runs 14 times (three inputs at three corners
-and five mismatch samples at tt), each from the supply ramp to 292 cycles after READY. Side by
-side on this eight-core machine, at tt and +0.5 FS over the first 16 us, three runs at once
-each on a core of its own, the deck of commit 361c3fe took 226 s, 4.6 s a clock cycle; the deck
-before the paced one (the 4ddd33e netlists with the extracted int1 and the DVDD detector)
-271 s, 5.5 s a cycle; the paced deck 203 s, 4.1 s a cycle. That is 1.34 times less CPU a cycle
-than the deck before it and 1.11 times less than at 361c3fe, short of the 3x cut, so `ci_time`
-stays in `signoff/pending` with the profile. The paced deck holds the step short only where
-the delayed-clock edges come (pacing sources with corners 7 to 13 ns after each CLK edge) and
-so runs at trtol 3 with a 5 ns maximum step; ngspice would hold trtol at 1 for the d_cosim
-bridges. `doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with its figures. The
-present reset leaves that cost as it was: side by side over the same 16 us, two runs at once,
-the deck and netlists of 9216c51 took 203 s and those of 470df0c 212 s.
+The whole-circuit runs are the cost of CI: `mod` runs 14 times (three inputs at three corners
+and five mismatch samples at tt), each from the supply ramp to 292 cycles after READY, and
+`overload` (twice at tt) and `dvdd_loss` (once at each corner) add five more. Side by side on
+this eight-core machine, at tt and +0.5 FS over the first 16 us, each run pinned to a core of
+its own with nothing else running, the deck of commit 4e2f6d8 took 144.0 s of CPU, 2.93 s a
+clock cycle, and the present deck 93.8 s, 1.91 s a cycle: 1.54 times less. The lean clock
+generator, flip-flops and tap switches and the FIR arms in one rppd piece cut the instances,
+while the time points stay at about 290 a cycle. That is short of the 2x asked, so `ci_time`
+stays in `signoff/pending`. `doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with
+its figures.
 
-`.ci/run` on a clean clone of commit 5185acc with an empty HOME took 5303 s of wall time
-(88 minutes) and 637 minutes of CPU on this eight-core machine (2026-12-24), against 4621 s
-and 568 minutes for 9216c51. The `model` bench (about 5 minutes a corner), the model beside
-each `mod` run at +0.5 FS (about 1.5 minutes) and the fault `ota2_load_slip` (the model bench
-again at every corner) add the difference; the `mod` runs start first and the model bench
-waits for a free core. On two cores the same CPU would need about five and a quarter hours. `.ci/run` prints
-its own wall and CPU time at the end.
+@CI_TIME@
 
 ## Ports
 
@@ -121,7 +110,7 @@ its own wall and CPU time at the end.
 
 ## Running it
 
-You need ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys and OpenROAD with the flow under
+You need ngspice, xschem, Magic, KLayout, Netgen, Icarus Verilog, Yosys and OpenROAD with the flow under
 `FLOW_HOME`, Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
 the sign-off tool of this project. `signoff` judges every figure against the locked limits in
 `signoff/orpine_sigma.limits.toml` and `signoff/orpine_sigma_int1.limits.toml`. Only a last
@@ -160,7 +149,7 @@ make test
 CI (`.ci/run`) installs what is missing, builds from source, runs `signoff run` on every
 configuration in `signoff/`, runs `make test`, prints `signoff/pending` and ends with its wall
 and CPU time. Longer runs are make targets outside CI, whose results are recorded in `doc/`:
-`make long` (overload wake-up and DVDD loss, `long/orpine_sigma_long.toml`), `make crossings`
+`make crossings`
 (block benches at the crossing corners, `doc/crossings.rst`) and `make dc_sweep` (the whole
 circuit at tt from -1 to +1 FS, `doc/dc_sweep.rst`), `make model_sweep` (the model at tt: DC
 transfer from -1 to +1 FS and a spectrum of eight records, recorded in the datasheet) and
@@ -177,7 +166,7 @@ transfer from -1 to +1 FS and a spectrum of eight records, recorded in the datas
 | `tb/` | the sequencer's self-checking Icarus testbenches, alone and with the model attached, and their runner |
 | `flow/` | the sequencer's run through the kit's OpenROAD flow |
 | `benches/` | ngspice decks run by `signoff` |
-| `long/`, `crossings/`, `scripts/` | configurations and scripts of the runs kept outside CI, and the results-table generator |
+| `crossings/`, `scripts/` | configurations and scripts of the runs kept outside CI, and the results-table generator |
 | `model/` | the real-number SystemVerilog model of the modulator |
 | `orpine/` | the coefficient derivation, the bench measurements, the loop-margin code, the block figures and command benches of the model, and the SNDR code |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
