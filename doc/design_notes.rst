@@ -415,16 +415,24 @@ Lean switching cells, trtol 2 and a 10 ns step
      delayed-clock pacing and the 5 ns step 134.7 s, without the pacing 132.3 s, xtrtol 3
      without the pacing stopped at 13.03 us, xtrtol 2 with the pacing and a 10 ns step 116.0 s
      (14168 points), without the pacing 120.4 s (12775 points);
-   - xtrtol 2, the pacing and the 10 ns step at all nine points: every one ran, 117 to 142 s with
-     six runs at a time.
+   - xtrtol 2, the pacing and the 10 ns step at all nine points: every one ran its 16 us, 117 to
+     142 s with six runs at a time.
 
-   That deck is now ``mod``; the overload and DVDD-loss benches keep trtol 1 and a 2 ns step,
-   as they were run before. Side by side at tt and +0.5 FS over the first 16 us, each run pinned
-   to a core of its own with nothing else on the machine, the 4e2f6d8 deck took 144.0 s (14674
-   accepted and 3737 rejected points, 63151 iterations, 5139 equations) and the new one 93.8 s
-   (14168 and 3990, 62129, 3225): 1.54 times less CPU, 1.91 s against 2.93 s a clock cycle. The
-   time points stay where they were, about 290 a cycle, so the gain comes from the instance
-   count. It is short of 2x, so ``ci_time`` stays in ``signoff/pending``.
+   In the first CI run with that deck (commit 9c7c43a, stopped by hand after these runs) the
+   full ``mod`` runs at tt and ss_cold took 718 to 765 s of CPU each, but all three at ff_hot
+   stopped with 'timestep too small' 0.04 ns after a CLK rising edge, 18.9, 31.9 and 37.1 us
+   into the run. On copies of the ff_hot deck at +0.5 FS run to 45 us, xtrtol 1 with the 10 ns
+   step stopped at the same instant, while xtrtol 2 with a 5 ns step (492.5 s, 44961 points),
+   xtrtol 1 with a 5 ns step, and xtrtol 2 with the 10 ns step and one more pacing source with
+   corners at the CLK edges (498.6 s, 43073 points) ran through. The 10 ns step buys nothing
+   once it must be paced at the CLK edges, so ``mod`` runs at xtrtol 2 with the pacing and the
+   5 ns step; the overload and DVDD-loss benches keep trtol 1 and a 2 ns step, as they were
+   run before. Side by side at tt and +0.5 FS over the first 16 us, each run pinned to a core
+   of its own, the 4e2f6d8 deck took 149.5 s (14674 accepted and 3737 rejected points, 63151
+   iterations, 5139 equations) and the new one 99.1 s (15474 and 3982, 64875, 3225): 1.51
+   times less CPU, 2.02 s against 3.04 s a clock cycle (with the 10 ns step, 93.8 against
+   144.0 s). The time points stay where they were, about 310 a cycle, so the gain comes from
+   the instance count. It is short of 2x, so ``ci_time`` stays in ``signoff/pending``.
 
 Whole-circuit run longer than its rows need
    ``mod`` ran to 20 us plus 292 cycles after the release whatever the READY time, so at tt,

@@ -373,7 +373,8 @@ block by block.
      - Lean clk_gen (24 MOS from 34), dff_ms (27 from 36) and dac_sw (6 MOS and 2 cap_cmim
        from 24 MOS), and the FIR and compensation arms in one rppd piece each (28 rppd from
        203) with the coefficients derived again.
-     - side-by-side CPU against 4e2f6d8 (CPU_RATIO); the overload and DVDD-loss rows in
+     - side-by-side CPU against 4e2f6d8: 1.51 times less a cycle over the first 16 us at tt
+       and +0.5 FS (``ci_time`` stays pending); the overload and DVDD-loss rows in
        ``signoff/orpine_sigma.toml``
    * - D4
      - minor
@@ -397,8 +398,12 @@ block by block.
      - The swing sweeps end at 10 uA a volt of AVDD. The edges deck runs at both corners with
        the lean clk_gen, whose RC node no longer drives an inverter. The model bench and the
        corner ss_cold_high (ss, -40 C, 3.6 V, DVDD 1.08 V) are in ``make crossings``.
-     - ``make crossings`` (CROSSINGS); ``signoff sim ... model --corner ss_cold --at vdd=3.6
-       --at temp=-40 --at dvdd=1.08`` ran its block decks through
+     - ``signoff sim ... model --corner ss_cold --at vdd=3.6 --at temp=-40 --at dvdd=1.08``
+       and ``signoff sim crossings/orpine_sigma_crossings.toml model --corner ff_cold_high``
+       ran every block deck and the tone records (SNDR 68.85 and 70.20 dB, loss 0.30 and
+       0.48 dB; the working tree with the lean clk_gen, before the new flip-flop and tap
+       switches, 2026-12-24, schematic with int1 extracted); ``make crossings`` as a whole
+       was not run again
    * - D7
      - serious
      - At ss, -40 C and 3.6 V ``int1_loop`` and ``int2_loop`` found no operating point and
@@ -407,4 +412,6 @@ block by block.
        5.5 s. Both benches now go straight to gmin stepping and give Newton the working common
        modes, and ran there in about 2.3 minutes each (OTA1 67.5 dB, 146 MHz, 71.7 and 81.8
        degrees; OTA2 72.8 dB, 48.3 MHz, 87.2 and 92.4 degrees).
-     - ``int1_loop`` and ``int2_loop`` at ss_cold_high in ``make crossings`` (CROSSINGS)
+     - ``int1_loop`` and ``int2_loop`` at ss, -40 C and 3.6 V (``signoff sim ... --corner
+       ss_cold --at vdd=3.6 --at temp=-40`` on the working tree, 2026-12-24); the crossings
+       table was not made again

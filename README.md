@@ -74,7 +74,7 @@ The runs outside CI, each on the circuit as it is now unless said otherwise:
 | run | limit | value | source and run |
 |---|---|---|---|
 | DC sweep, -1 to +1 FS at tt | | all nine inputs converted; error 0.133, 0.291, 0.448 % FS at 0.25, 0.5, 0.75 FS of either sign; overloaded at +-1 FS | schematic, `make dc_sweep` before the present reset, table in `doc/dc_sweep.rst` |
-| crossing corners (five) | the rows' limits | every row met; dac_edge_spread (stretch) 25 to 31 ps | schematic, `make crossings` before the present reset, table in `doc/crossings.rst` |
+| crossing corners (five) | the rows' limits | every row met; dac_edge_spread (stretch) 25 to 31 ps | schematic, `make crossings` before the present reset and before the lean cells, table in `doc/crossings.rst`; the sixth corner (ss, -40 C, 3.6 V, DVDD 1.08 V) and the model bench are in its configuration now but `make crossings` has not been run again (the runs of review cases D6 and D7 in `doc/design_review.rst` stand in) |
 
 The budget behind the offset limits is in `doc/dc_error_budget.rst`, the review cases and the
 runs that cover them in `doc/design_review.rst`, and each failure met while designing, with
@@ -86,10 +86,10 @@ The whole-circuit runs are the cost of CI: `mod` runs 14 times (three inputs at 
 and five mismatch samples at tt), each from the supply ramp to 292 cycles after READY, and
 `overload` (twice at tt) and `dvdd_loss` (once at each corner) add five more. Side by side on
 this eight-core machine, at tt and +0.5 FS over the first 16 us, each run pinned to a core of
-its own with nothing else running, the deck of commit 4e2f6d8 took 144.0 s of CPU, 2.93 s a
-clock cycle, and the present deck 93.8 s, 1.91 s a cycle: 1.54 times less. The lean clock
-generator, flip-flops and tap switches and the FIR arms in one rppd piece cut the instances,
-while the time points stay at about 290 a cycle. That is short of the 2x asked, so `ci_time`
+its own, the deck of commit 4e2f6d8 took 149.5 s of CPU, 3.04 s a clock cycle, and the present
+deck 99.1 s, 2.02 s a cycle: 1.51 times less. The lean clock generator, flip-flops and tap
+switches and the FIR arms in one rppd piece cut the instances, while the time points stay at
+about 310 a cycle. That is short of the 2x asked, so `ci_time`
 stays in `signoff/pending`. `doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with
 its figures.
 
