@@ -44,9 +44,15 @@ coefficients:
 dc_sweep: all
 	python3 scripts/dc_sweep.py
 
+# overload wake-up and DVDD loss, whole-circuit rows kept outside CI for its time
+.PHONY: long
+long: all
+	signoff run long/orpine_sigma_long.toml
+
 # block benches at the crossing corners, outside CI, into doc/crossings.rst
+# RUN names the run in the table, for example RUN="make crossings on the working tree of commit 981d0a8"
 crossings: all
-	python3 crossings/run_crossings.py --jobs 4
+	python3 crossings/run_crossings.py --jobs 4 --run "$(RUN)"
 
 # every row at every corner from the last signoff run of the main configuration
 # RUN names that run in the table, for example RUN="the CI run of commit 8434687"

@@ -1,6 +1,7 @@
 # Block benches at the crossing corners
 
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -43,13 +44,26 @@ def simulate(bench, corner, out):
     print(f"crossings: running {bench} at {corner}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    (out / f"{bench}_{corner}.log").write_text(text)
+    (out / f"{bench}_{corner}.log").write_text(text + f"\nexit code {done.returncode}\n")
     figures = summary_figures(done.stdout, bench, corner)
     if done.returncode != 0 or figures is None:
         last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
         print(f"crossings: {bench} at {corner} failed", flush=True)
         return bench, corner, None, last[0].strip()
     print(f"crossings: {bench} at {corner} done", flush=True)
+    return bench, corner, figures, ""
+
+
+def from_log(bench, corner, out):
+    # A missing log, a log without the summary line or with a nonzero exit code is a failed run
+    # (logs written before the exit code was recorded hold no such line)
+    log = out / f"{bench}_{corner}.log"
+    text = log.read_text() if log.exists() else ""
+    figures = summary_figures(text, bench, corner)
+    code = re.search(r"^exit code (-?\d+)$", text, re.M)
+    if figures is None or (code and code.group(1) != "0"):
+        last = [line for line in text.splitlines() if line.strip()][-1:] or ["no log"]
+        return bench, corner, None, last[0].strip()
     return bench, corner, figures, ""
 
 
@@ -66,7 +80,7 @@ def bound(row):
     return f">= {row['min']:g}" if "min" in row else f"<= {row['max']:g}"
 
 
-def table(results, rows):
+def table(results, rows, run):
     lines = [
         "Crossing corners",
         "================",
@@ -79,6 +93,8 @@ def table(results, rows):
         "``crossings/orpine_sigma_crossings.toml``. A figure that a row of the specification judges",
         "is shown against that row's limit (stretch rows are marked). A run that failed is listed",
         "with the last line that it printed.",
+        "",
+        f"Run: {run}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -111,13 +127,18 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--run", required=True, help="names the run in the table, e.g. 'make crossings on the working tree of commit 981d0a8, 2026-12-25'")
+    parser.add_argument("--from-logs", action="store_true", help="write the table from the logs of the last runs in --out")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for bench in RUNS for corner in corners()]
-    with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda job: simulate(*job, out), jobs))
-    (ROOT / arguments.doc).write_text(table(results, limits()))
+    if arguments.from_logs:
+        results = [from_log(*job, out) for job in jobs]
+    else:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            results = list(pool.map(lambda job: simulate(*job, out), jobs))
+    (ROOT / arguments.doc).write_text(table(results, limits(), arguments.run))
     failed = sum(figures is None for _, _, figures, _ in results)
     print(f"crossings: {len(results) - failed} runs done, {failed} failed, table in {arguments.doc}", flush=True)
     return 0
