@@ -87,9 +87,10 @@ Normal operation
 ----------------
 
 Hold PD low and run CLK. Each rising CLK edge samples the loop. BS carries the decision about
-one delayed-clock interval after the edge (9.7 to 13.7 ns from CLK to the DAC edge over the
-corners, schematic, block runs of the ``model`` bench in the CI run of commit 5185acc), so you can read it
-on the next rising CLK edge. The mean of BS is the input as a fraction of full scale: a bit
+one delayed-clock interval after the edge (8.1 to 15.6 ns from CLK to the DAC edge over the
+corners, schematic, block runs of the ``model`` bench in the CI run of commit 30122b8; 8.4 to
+13.6 ns at the six crossing corners, ``make crossings`` on the working tree of 981d0a8), so you
+can read it on the next rising CLK edge. The mean of BS is the input as a fraction of full scale: a bit
 of 1 counts as +1 and a bit of 0 as -1. The macro has no decimator, so you filter BS yourself,
 for example with a sinc3 filter of length 64.
 
@@ -133,9 +134,9 @@ Power-down and wake-up
 ----------------------
 
 With PD high the bias, both OTAs, the comparator and the clock generator are off, every DAC
-switch is open and the sequencer's clock is stopped. Leakage is then at most 1.33 uA at 95 C
-(``pd_current``, ff_hot, schematic with int1 extracted and the routed sequencer, the CI run of
-commit 5185acc).
+switch is open and the sequencer's clock is stopped. Leakage is then at most 1.32 uA at 95 C
+(``pd_current`` at ff_hot, schematic with int1 extracted and the routed sequencer, the CI run
+of commit 30122b8; 0.35 to 1.33 uA at the six crossing corners, ``doc/crossings.rst``).
 
 When PD falls, the bias starts and raises its bias-good flag once its reference current has
 settled. The sequencer synchronises the release (two CLK edges), holds both integrators in
@@ -144,10 +145,16 @@ During reset each integrator's outputs are shorted together and its virtual grou
 shorted together, so the loop starts from zero with every node at its operating common mode,
 and the FIR delay line holds a pattern whose taps cancel. READY rose 11.7 to 12.7 us after PD
 fell in the runs of the table below, against a limit of 20 us. The bitstream is usable from
-READY: over the 256 cycles after it, its mean equalled a +0.5 FS input at every corner. A mean
-of 256 bits moves in steps of 0.78 % FS, so this says only that the error was under one step. Discard 32 bits after READY when you need the full DC accuracy, as the ``dc_error``
-row does. If DVDD fails while AVDD stays up, a detector forces power-down within about 50 ns
-and clears the release, and READY rises again 37 cycles after DVDD returns.
+READY: over the 256 cycles after it, its mean was within one step of a +0.5 FS input at every
+corner (``wake_mean``: 0 at tt and ss_cold, 0.78 % FS at ff_hot, against 2 % FS). A mean of
+256 bits moves in steps of 0.78 % FS, so "0.00 %" says only that the error was under one step.
+Discard 32 bits after READY when you need the full DC accuracy, as the ``dc_error`` row does.
+If DVDD fails while AVDD stays up, a detector forces power-down within about 50 ns and clears
+the release: AVDD then draws 0.03 to 1.33 uA, and READY rises again 37 to 40 cycles after DVDD
+returns (``dvdd_loss_current`` and ``dvdd_return``, schematic with int1 extracted, in the
+main configuration of the clean-clone CI run of 981d0a8, 2026-12-25; the rows now run by
+``make long``). After an input of +-1.2 FS for 64 cycles, the mean of 256 bits after 32
+discarded at +0.5 FS is within 0.30 % FS (``overload_wake``, tt, same run).
 
 The wake-up from PD release, the integrator outputs x1 and q and the bitstream at +0.5 FS:
 
@@ -210,16 +217,16 @@ Offsets
 
 The offsets are untrimmed. Over 30 fixed-seed mismatch samples at tt, OTA1's input offset
 is 2.52 mV (3-sigma), OTA2's 4.01 mV and the comparator's 58.6 mV (schematic with int1
-extracted, the CI run of commit 5185acc). OTA1's counts twice at
-the input, because R_in equals the four FIR taps in parallel, and the other two are divided
-by the integrators' gains, so the DC error from mismatch stays within 0.31 % FS in the five
-whole-circuit samples (``dc_error_mismatch``).
+extracted, the CI run of commit 30122b8). OTA1's counts twice at the input, because R_in equals
+the four FIR taps in parallel, and the other two are divided by the integrators' gains. In
+the five whole-circuit mismatch samples at +0.5 FS, where the gain error shows too, the DC
+error is 0.13 to 0.52 % FS (``dc_error_mismatch``, same run).
 
 Area
 ----
 
 The first integrator as drawn (OTA1, its CMFB, R_in and C1) measures 66731 um2 (signoff's
-``int1.area_um2`` for ``signoff/orpine_sigma_int1.toml`` in the CI run of commit 5185acc,
+``int1.area_um2`` for ``signoff/orpine_sigma_int1.toml`` in the CI run of commit 30122b8,
 drawn layout). The
 rest of the macro is not drawn. An estimate from its devices, made on the netlists of commit
 9c7c43a, is 0.19 mm2 for the whole macro (188644 um2):

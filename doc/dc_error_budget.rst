@@ -19,8 +19,9 @@ nominal), so a reference source of R_ref a side lowers the span by R_ref times t
 raises the gain by 0.15 % for each 100 ohm. The benches drive 1 kohm a side at the input and
 100 ohm a side at the references, so the gain is low by about 0.64 %, and at +0.5 FS the mean
 falls short by about 0.32 % FS. The whole-circuit runs at +0.5 FS and -0.5 FS gave 0.25 to
-0.33 % FS over the three corners (``dc_error``, the CI run of commit 5185acc, schematic with
-int1 extracted). The model takes both resistances from the whole-circuit deck, so
+0.31 % FS over the three corners, and the five mismatch samples at +0.5 FS 0.13 to 0.52 % FS
+(``dc_error`` and ``dc_error_mismatch``, the CI run of commit 30122b8, 2026-12-25, schematic
+with int1 extracted). The model takes both resistances from the whole-circuit deck, so
 ``model_agree`` compares the model with the circuit under the same drive.
 
 Budget at +0.5 FS

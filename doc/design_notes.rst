@@ -5,7 +5,7 @@ Each entry is a failure met while the first-cut circuit was built, with its caus
 that is now in the design. Figures are from schematic simulation at the corner named, in
 ``signoff sim signoff/orpine_sigma.toml BENCH --corner CORNER`` runs or scratch decks of the
 same cell made while designing. The row figures of the first cut are those of the CI run of commit
-b659083, and the figures of the present circuit are those of the CI run of 9216c51
+b659083, and the figures of the present circuit are those of the CI run of 30122b8
 (``doc/results.rst``) or of the single runs that the README lists.
 
 Integrator amplifiers
@@ -132,7 +132,11 @@ Tap switches with fewer devices
    ps at tt, ss_cold and ff_hot against 26, 29 and 24, and the whole macro's power-down
    current at ff_hot is 1.325 uA against 1.329 (``signoff sim ... dac_edge`` and ``mod_pd``
    on the helper's working tree with the eight-segment arms, 2026-12-24, schematic). A copy of
-   ``dac_edge`` at tt took 213 s of CPU against 269 s with the old cell, side by side.
+   ``dac_edge`` at tt took 213 s of CPU against 269 s with the old cell, side by side. With
+   the FIR and compensation arms in one rppd piece and the lean flip-flop and clock generator
+   as well, ``dac_edge`` reads 4, 5 and 6 ps at tt, ss_cold and ff_hot (the clean-clone CI run
+   of 981d0a8, 2026-12-25) and 3 to 6 ps at the six crossing corners (``doc/crossings.rst``),
+   so the stretch row ``dac_edge_spread`` (20 ps) is now met everywhere it was run.
 
 Whole-circuit simulation
 ------------------------
@@ -433,6 +437,25 @@ Lean switching cells, trtol 2 and a 10 ns step
    times less CPU, 2.02 s against 3.04 s a clock cycle (with the 10 ns step, 93.8 against
    144.0 s). The time points stay where they were, about 310 a cycle, so the gain comes from
    the instance count. It is short of 2x, so ``ci_time`` stays in ``signoff/pending``.
+
+   In the clean-clone CI run of 981d0a8 (2026-12-25, eight runs at a time on the eight cores)
+   the full ``mod`` runs took 2122 to 2177 s of CPU at tt, 2133 to 2318 s at ss_cold, 2038 to
+   2168 s at ff_hot and 1958 to 2207 s for the five mismatch samples, 33 to 38 minutes of wall
+   time each; none stopped. At tt and 0 FS that was 107156 accepted and 31053 rejected points
+   and 470852 iterations: the same 310 accepted points and about 1370 iterations a cycle as
+   the pinned pair, but 4.5 ms an iteration against 1.5 ms for the pair's first 16 us with two
+   runs on the machine. The same run alone on the machine, pinned to one core (``signoff sim
+   signoff/orpine_sigma.toml mod --corner tt --samples 0 --at vin=0`` on the working tree of
+   30122b8, 2026-12-25), took 1276.9 s with the same 470852 iterations and the same bits: 2.7
+   ms an iteration, about 3.7 s a cycle. So an iteration after READY, with the loop
+   converting, costs about twice one of the first 16 us, and eight runs at once cost each run
+   another 1.66 times. With the overload and DVDD-loss rows in the
+   main configuration that CI run took 8174 s of wall time (136 minutes) and 788 CPU-minutes:
+   the two overload runs (388 cycles, trtol 1, 2 ns step) took 2494 and 2561 s of CPU, 42
+   minutes each, and the three DVDD-loss runs 812 to 881 s, 14 minutes each, all after the 14
+   ``mod`` runs. That is past the 75 minutes allowed for them, so they stand in
+   ``long/orpine_sigma_long.toml`` again (``make long``) with their figures in
+   ``signoff/pending`` (``long_runs``).
 
 Whole-circuit run longer than its rows need
    ``mod`` ran to 20 us plus 292 cycles after the release whatever the READY time, so at tt,

@@ -354,8 +354,10 @@ block by block.
        +0.5 FS runs the model beside the circuit, never a mismatch sample.
      - ``tests/test_model.py``: with and without the 1 kohm source the triangular mean at
        +0.5 FS moves by 0.4118 % FS against R_source/(R_in + R_source) of 0.3968 % FS, and
-       100 ohm of reference by 0.0727 against 0.0737 % FS; ``model_agree`` at +0.5 FS
-       (MODEL_DIFF)
+       100 ohm of reference by 0.0727 against 0.0737 % FS; ``model_agree`` at +0.5 FS,
+       ``model_diff_pct`` 0.036, 0.036 and 0.000 % FS at tt, ss_cold and ff_hot (the
+       clean-clone CI run of 30122b8, 2026-12-25, model beside the schematic with int1
+       extracted)
    * - D2
      - serious
      - The gain error is 0.58 %, from the 1 kohm source against R_in less the references and
@@ -365,7 +367,8 @@ block by block.
        terms in quadrature, and OTA1's offset limit falls from 4.0 to 3.1 mV to fit. The
        datasheet gives R_in a side and the gain error per kohm of source and per 100 ohm of
        reference. The locked mismatch row runs at +0.5 FS.
-     - ``dc_error_mismatch`` at +0.5 FS, 5 samples (MISMATCH); ``ota1_offset`` at 3.1 mV
+     - ``dc_error_mismatch`` at +0.5 FS, 5 samples: 0.133 to 0.521 % FS; ``ota1_offset``
+       at 3.1 mV: 2.52 mV (the CI run of 30122b8)
    * - D3
      - serious
      - The whole-circuit deck cost 4.1 s of one core a cycle and CI 80 minutes on eight
@@ -374,8 +377,10 @@ block by block.
        from 24 MOS), and the FIR and compensation arms in one rppd piece each (28 rppd from
        203) with the coefficients derived again.
      - side-by-side CPU against 4e2f6d8: 1.51 times less a cycle over the first 16 us at tt
-       and +0.5 FS (``ci_time`` stays pending); the overload and DVDD-loss rows in
-       ``signoff/orpine_sigma.toml``
+       and +0.5 FS (``ci_time`` stays pending). With the overload and DVDD-loss rows in
+       ``signoff/orpine_sigma.toml`` the clean-clone CI run of 981d0a8 took 136 minutes and
+       met them, so they stand in ``long/orpine_sigma_long.toml`` again (``long_runs``
+       pending, with their times and figures)
    * - D4
      - minor
      - The sequencing fix of C7 lived only in the bench, and the datasheet gave no rule.
@@ -402,8 +407,10 @@ block by block.
        and ``signoff sim crossings/orpine_sigma_crossings.toml model --corner ff_cold_high``
        ran every block deck and the tone records (SNDR 68.85 and 70.20 dB, loss 0.30 and
        0.48 dB; the working tree with the lean clk_gen, before the new flip-flop and tap
-       switches, 2026-12-24, schematic with int1 extracted); ``make crossings`` as a whole
-       was not run again
+       switches, 2026-12-24, schematic with int1 extracted); ``make crossings`` on the
+       working tree of 981d0a8 (2026-12-25) ran the model bench at all six crossing corners,
+       SNDR 69.20 to 71.21 dB, 70.47 dB at ss_cold_high and 69.83 dB at ff_cold_high
+       (``doc/crossings.rst``)
    * - D7
      - serious
      - At ss, -40 C and 3.6 V ``int1_loop`` and ``int2_loop`` found no operating point and
@@ -413,5 +420,7 @@ block by block.
        modes, and ran there in about 2.3 minutes each (OTA1 67.5 dB, 146 MHz, 71.7 and 81.8
        degrees; OTA2 72.8 dB, 48.3 MHz, 87.2 and 92.4 degrees).
      - ``int1_loop`` and ``int2_loop`` at ss, -40 C and 3.6 V (``signoff sim ... --corner
-       ss_cold --at vdd=3.6 --at temp=-40`` on the working tree, 2026-12-24); the crossings
-       table was not made again
+       ss_cold --at vdd=3.6 --at temp=-40`` on the working tree, 2026-12-24); ``make
+       crossings`` on the working tree of 981d0a8 at ss_cold_high (typical passives): OTA1
+       67.5 dB, 165.3 MHz, 70.5 and 81.1 degrees, OTA2 72.7 dB, 56.1 MHz, 86.6 and 91.9
+       degrees (``doc/crossings.rst``)

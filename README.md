@@ -30,51 +30,58 @@ to the noise transfer function (1 - z^-1)^2.
 The whole circuit converts at every input and corner of the main rows, with every analog block
 as transistors, the first integrator as its extracted layout and the sequencer in d_cosim.
 Every row at every corner, with the source of each figure, is in `doc/results.rst`, made by
-`make results` from the CI run of commit 5185acc (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-24), which ended SIGNOFF OPEN on `orpine_sigma` and SIGNOFF PASS on
+`make results` from the CI run of commit 30122b8 (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-25), which ended SIGNOFF OPEN on `orpine_sigma` and SIGNOFF PASS on
 `orpine_sigma_int1`. The limits are the specification's. The worst value of each row over its
 corners and points in that run:
 
 | row | limit | worst value | where | source |
 |---|---|---|---|---|
-| dc_error (-0.5, 0, +0.5 FS, every corner) | <= 1 % FS | 0.327 % FS | ff_hot, +0.5 FS | schematic, int1 extracted, whole circuit |
+| dc_error (-0.5, 0, +0.5 FS, every corner) | <= 1 % FS | 0.315 % FS | ff_hot, +-0.5 FS | schematic, int1 extracted, whole circuit |
 | dc_error_typ | <= 1 % FS | 0.291 % FS | tt, -0.5 FS | same |
-| dc_error_mismatch (5 samples at 0 FS) | <= 1 % FS | 0.303 % FS | tt, sample 4 | same |
-| active_current | <= 1.0 mA | 0.630 mA | tt, +0.5 FS | same |
+| dc_error_mismatch (5 samples at +0.5 FS) | <= 1 % FS | 0.521 % FS | tt, sample 4 | same |
+| active_current | <= 1.0 mA | 0.625 mA | tt, +0.5 FS | same |
 | wake_time | <= 20 us | 12.67 us | ss_cold | same |
-| wake_mean | <= 2 % FS | 0.00 % FS | every corner | same |
-| x1_cm_wake, q_cm_wake (own rows) | <= 50 mV | 28.2, 40.3 mV | ff_hot | same |
-| pd_current (95 C) | <= 2 uA | 1.33 uA | ff_hot | same, with the routed sequencer on the kit's cells |
-| ota1_gain, ota1_ugf | >= 60 dB, >= 31 MHz | 66.7 dB, 152.2 MHz | ss_cold | int1 extracted, with its loads |
-| ota1_pm, ota1_cm_pm | >= 55 deg | 69.3, 82.3 deg | ff_hot | same |
-| ota2_gain, ota2_ugf | >= 60 dB, >= 31 MHz | 71.5 dB, 49.2 MHz | ss_cold | schematic int2, with its loads |
-| ota2_pm, ota2_cm_pm | >= 55 deg | 87.0, 92.3 deg | ff_hot | same |
+| wake_mean | <= 2 % FS | 0.78 % FS (one step of the 256-bit mean) | ff_hot | same |
+| x1_cm_wake, q_cm_wake (own rows) | <= 50 mV | 28.1, 40.3 mV | ff_hot | same |
+| pd_current (95 C) | <= 2 uA | 1.32 uA | ff_hot | same, with the routed sequencer on the kit's cells |
+| ota1_gain, ota1_ugf | >= 60 dB, >= 31 MHz | 66.7 dB, 140.6 MHz | ss_cold | int1 extracted, with its loads |
+| ota1_pm, ota1_cm_pm | >= 55 deg | 69.8, 80.3 deg | ff_hot | same |
+| ota2_gain, ota2_ugf | >= 60 dB, >= 31 MHz | 71.5 dB, 46.2 MHz | ss_cold | schematic int2, with its loads |
+| ota2_pm, ota2_cm_pm | >= 55 deg | 85.8, 91.4 deg | ff_hot | same |
 | bias_start_ramp, bias_start_wake | >= 5 uA | 7.38 uA | ss_cold | schematic, bias with the sequencer |
-| loop_impulse | <= 1 % | 0.504 % | tt | schematic, int1 extracted, loop filter and both DACs |
-| ota1_offset, ota2_offset (3-sigma, 30 samples) | <= 4, 50 mV | 2.52, 4.01 mV | tt | schematic, int1 extracted |
-| comp_offset (3-sigma, 30 samples) | <= 100 mV | 58.6 mV | tt | schematic |
+| loop_impulse | <= 1 % | 0.342 % | tt | schematic, int1 extracted, loop filter and both DACs |
+| ota1_offset, ota2_offset (own rows, 3-sigma, 30 samples) | <= 3.1, 50 mV | 2.52, 4.01 mV | tt | schematic, int1 extracted |
+| comp_offset (own row, 3-sigma, 30 samples) | <= 100 mV | 58.6 mV | tt | schematic |
 | seq_bench, seq_reset | 0 | 0 | | RTL in Icarus |
 | seq_slack_slow, seq_slack_fast | >= 0 ns | 0.675, 0.225 ns | | routed sequencer, 5 % derate |
 | seq_route | 0 violations | 0 | | routed sequencer |
-| ota1_pm_drawn (`orpine_sigma_int1`) | >= 55 deg | 68.6 deg | ff_hot | int1 extracted, alone; DRC 0, LVS matched, area 66731 um2 |
-| dac_edge_spread (stretch) | <= 20 ps | 29 ps (missed) | ss_cold | schematic, delay line and taps |
-| sndr, sndr_stretch | >= 72 dB, >= 76 dB | 69.13 dB (missed, out of reach; 69.91 tt, 71.26 ff_hot) | ss_cold | model, mean of 8 records |
-| sndr_loss (own row) | <= 1 dB | 0.34 dB | ff_hot | model against its own ideal loop |
-| model_agree | <= 0.5 % FS | 0.315 % FS | ff_hot | model beside the whole circuit at +0.5 FS |
+| ota1_pm_drawn (`orpine_sigma_int1`) | >= 55 deg | 69.3 deg | ff_hot | int1 extracted, alone; DRC 0, LVS matched, area 66731 um2 |
+| dac_edge_spread (stretch) | <= 20 ps | 6 ps (met) | ff_hot | schematic, delay line and taps |
+| sndr, sndr_stretch | >= 72 dB, >= 76 dB | 68.75 dB (missed, out of reach; 69.83 tt, 71.35 ff_hot) | ss_cold | model, mean of 8 records |
+| sndr_loss (own row) | <= 1 dB | 0.41 dB | tt | model against its own ideal loop |
+| model_agree | <= 0.5 % FS | 0.036 % FS | tt, ss_cold | model with the bench's source and references, beside the whole circuit at +0.5 FS |
 
-All four planted faults were caught in that run: `cmfb_bypass_slip` fails ota2_cm_pm,
-`ota2_load_slip` (int2's output wire load typed in pF) fails sndr_loss, `wake_count_slip`
-(READY one clock early) fails seq_bench, and `int1_layout_slip` fails LVS. The SNDR rows miss
-because NTF (1 - z^-1)^2 with one bit allows about 70 dB at -6 dBFS and OSR 64; the analysis
-and three attempts are in `doc/design_notes.rst` (Model and SNDR), and `doc/datasheet.rst` is
-the user's guide. Every row that is not met stands in `signoff/pending`.
+The offset rows are the design's own, set by the DC error budget at +0.5 FS
+(`doc/dc_error_budget.rst`); OTA1's limit fell from 4.0 to 3.1 mV when the budget took in the
+gain error from the source and references. All four planted faults were caught in that run:
+`cmfb_bypass_slip` fails ota2_cm_pm, `ota2_load_slip` (int2's output wire load typed in pF)
+fails sndr_loss, `wake_count_slip` (READY one clock early) fails seq_bench, and
+`int1_layout_slip` fails LVS. The SNDR rows miss because NTF (1 - z^-1)^2 with one bit allows
+about 70 dB at -6 dBFS and OSR 64; the analysis and three attempts are in `doc/design_notes.rst`
+(Model and SNDR), and `doc/datasheet.rst` is the user's guide. Every row that is not met stands
+in `signoff/pending`. signoff prints an error on `sndr` because it takes each locked
+out_of_reach entry as a file name; the row stays open and that is listed in `signoff/pending`
+(`sndr_out_of_reach_records`).
 
 The runs outside CI, each on the circuit as it is now unless said otherwise:
 
 | run | limit | value | source and run |
 |---|---|---|---|
-| DC sweep, -1 to +1 FS at tt | | all nine inputs converted; error 0.133, 0.291, 0.448 % FS at 0.25, 0.5, 0.75 FS of either sign; overloaded at +-1 FS | schematic, `make dc_sweep` before the present reset, table in `doc/dc_sweep.rst` |
-| crossing corners (five) | the rows' limits | every row met; dac_edge_spread (stretch) 25 to 31 ps | schematic, `make crossings` before the present reset and before the lean cells, table in `doc/crossings.rst`; the sixth corner (ss, -40 C, 3.6 V, DVDD 1.08 V) and the model bench are in its configuration now but `make crossings` has not been run again (the runs of review cases D6 and D7 in `doc/design_review.rst` stand in) |
+| overload_wake (own row, tt, +-1.2 FS for 64 cycles, then +0.5 FS) | <= 2 % FS | 0.291, 0.303 % FS | schematic, int1 extracted, whole circuit; `long/orpine_sigma_long.toml` (`make long`), in the main configuration of the clean-clone CI run of 981d0a8, 2026-12-25 |
+| dvdd_loss_current, dvdd_return (own rows, every corner) | <= 2 uA, >= 32 cycles | 1.33 uA (ff_hot), 36.98 cycles (ff_hot) | same run |
+| DC sweep, -1 to +1 FS at tt | | all nine inputs converted; error 0.133, 0.291, 0.448 % FS at 0.25, 0.5, 0.75 FS of either sign; overloaded at +-1 FS | schematic, `make dc_sweep` before the present reset and before the lean cells, table in `doc/dc_sweep.rst` |
+| crossing corners (six) | the rows' limits | every row that these benches judge is met there except SNDR (69.20 to 71.21 dB, model); dac_edge_spread (stretch) 3 to 6 ps | schematic with int1 extracted, `make crossings` on the working tree of 981d0a8, 2026-12-25, table in `doc/crossings.rst`; the sixth corner is ss, -40 C, AVDD 3.6 V, DVDD 1.08 V, and the model bench runs at every corner |
 
 The budget behind the offset limits is in `doc/dc_error_budget.rst`, the review cases and the
 runs that cover them in `doc/design_review.rst`, and each failure met while designing, with
@@ -83,17 +90,26 @@ its cause and fix, in `doc/design_notes.rst`.
 ### CI time
 
 The whole-circuit runs are the cost of CI: `mod` runs 14 times (three inputs at three corners
-and five mismatch samples at tt), each from the supply ramp to 292 cycles after READY, and
-`overload` (twice at tt) and `dvdd_loss` (once at each corner) add five more. Side by side on
-this eight-core machine, at tt and +0.5 FS over the first 16 us, each run pinned to a core of
-its own, the deck of commit 4e2f6d8 took 149.5 s of CPU, 3.04 s a clock cycle, and the present
-deck 99.1 s, 2.02 s a cycle: 1.51 times less. The lean clock generator, flip-flops and tap
-switches and the FIR arms in one rppd piece cut the instances, while the time points stay at
-about 310 a cycle. That is short of the 2x asked, so `ci_time`
+and five mismatch samples at +0.5 FS at tt), each from the supply ramp to 292 cycles after
+READY. Side by side on this eight-core machine, at tt and +0.5 FS over the first 16 us, each
+run pinned to a core of its own, the deck of commit 4e2f6d8 took 149.5 s of CPU, 3.04 s a
+clock cycle, and the present deck 99.1 s, 2.02 s a cycle: 1.51 times less. The lean clock
+generator, flip-flops and tap switches and the FIR arms in one rppd piece cut the instances,
+while the time points stay at about 310 a cycle. That is short of the 2x asked, so `ci_time`
 stays in `signoff/pending`. `doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with
 its figures.
 
-@CI_TIME@
+`.ci/run` on a clean clone of commit 30122b8 with an empty HOME (2026-12-25, this eight-core
+machine, nothing else running) passed in 5692 s of wall time (95 minutes) and 678 CPU-minutes;
+the 14 `mod` runs took 1958 to 2318 s of CPU each, eight at a time, and the three planted faults
+of `orpine_sigma` 604 s. The same run with the overload and DVDD-loss rows in the main
+configuration (commit 981d0a8) took 8174 s (136 minutes) and 788 CPU-minutes, so those rows run
+by `make long` (`long_runs` in `signoff/pending`). A full `mod` run at tt alone on the machine,
+pinned to one core, took 1277 s of CPU against 2122 s for the same run in CI (the same 470852
+iterations), about 3.7 s a cycle once the loop converts. On two cores CI would therefore take
+about 3.4 hours if every job ran as fast as that lone run (678 / 1.66 / 2 minutes) and 5.7
+hours at the speed of the CI run (678 / 2 minutes); neither was run on a two-core machine, and
+`ci_time` stays in `signoff/pending`.
 
 ## Ports
 
@@ -125,9 +141,10 @@ make all
 signoff sim signoff/orpine_sigma.toml mod --corner tt --samples 0 --at vin=0.5
 ```
 
-That run took 24 to 33 minutes on the eight-core machine, with seven other runs sharing it
-(a scratch copy of the working tree and the CI run of 9216c51, 2026-12-24); expect 15 to 45
-minutes, depending on the machine and on how many other runs share it. Without `--samples 0
+That run took 33 to 38 minutes of wall time (2000 to 2300 s of CPU) in the CI runs of 981d0a8
+and 30122b8 on the eight-core machine, with seven other runs sharing it, and 21 minutes (1277 s)
+at 0 FS alone on the machine, 2026-12-25 (doc/design_notes.rst, Whole-circuit CPU); expect 20
+to 45 minutes, depending on the machine and on how many other runs share it. Without `--samples 0
 --at vin=0.5` the command starts all eight runs that the rows ask for at tt, the five mismatch
 samples among them.
 
@@ -148,9 +165,10 @@ make test
 
 CI (`.ci/run`) installs what is missing, builds from source, runs `signoff run` on every
 configuration in `signoff/`, runs `make test`, prints `signoff/pending` and ends with its wall
-and CPU time. Longer runs are make targets outside CI, whose results are recorded in `doc/`:
-`make crossings`
-(block benches at the crossing corners, `doc/crossings.rst`) and `make dc_sweep` (the whole
+and CPU time. Longer runs are make targets outside CI, whose results are recorded in `doc/`
+or in `signoff/pending`: `make long` (the overload and DVDD-loss rows,
+`long/orpine_sigma_long.toml`, five whole-circuit runs of 14 to 42 minutes), `make crossings
+RUN="..."` (block benches at the crossing corners, `doc/crossings.rst`) and `make dc_sweep` (the whole
 circuit at tt from -1 to +1 FS, `doc/dc_sweep.rst`), `make model_sweep` (the model at tt: DC
 transfer from -1 to +1 FS and a spectrum of eight records, recorded in the datasheet) and
 `make plots RUN="..."` (the datasheet's plots from those runs, which needs matplotlib).
@@ -166,7 +184,7 @@ transfer from -1 to +1 FS and a spectrum of eight records, recorded in the datas
 | `tb/` | the sequencer's self-checking Icarus testbenches, alone and with the model attached, and their runner |
 | `flow/` | the sequencer's run through the kit's OpenROAD flow |
 | `benches/` | ngspice decks run by `signoff` |
-| `crossings/`, `scripts/` | configurations and scripts of the runs kept outside CI, and the results-table generator |
+| `crossings/`, `long/`, `scripts/` | configurations and scripts of the runs kept outside CI, and the results-table generator |
 | `model/` | the real-number SystemVerilog model of the modulator |
 | `orpine/` | the coefficient derivation, the bench measurements, the loop-margin code, the block figures and command benches of the model, and the SNDR code |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
