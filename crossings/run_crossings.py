@@ -38,6 +38,14 @@ def corners():
     return [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
 
 
+def outcome(bench, corner, figures, text, failed, empty):
+    # A run that failed, or printed no summary line, is listed with the last line it printed
+    if failed or figures is None:
+        last = [line for line in text.splitlines() if line.strip()][-1:] or [empty]
+        return bench, corner, None, last[0].strip()
+    return bench, corner, figures, ""
+
+
 def simulate(bench, corner, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out / f"{bench}_{corner}"),
                *RUNS[bench]]
@@ -45,13 +53,10 @@ def simulate(bench, corner, out):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (out / f"{bench}_{corner}.log").write_text(text + f"\nexit code {done.returncode}\n")
-    figures = summary_figures(done.stdout, bench, corner)
-    if done.returncode != 0 or figures is None:
-        last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        print(f"crossings: {bench} at {corner} failed", flush=True)
-        return bench, corner, None, last[0].strip()
-    print(f"crossings: {bench} at {corner} done", flush=True)
-    return bench, corner, figures, ""
+    result = outcome(bench, corner, summary_figures(done.stdout, bench, corner), text, done.returncode != 0,
+                     "no output")
+    print(f"crossings: {bench} at {corner} {'failed' if result[2] is None else 'done'}", flush=True)
+    return result
 
 
 def from_log(bench, corner, out):
@@ -59,12 +64,9 @@ def from_log(bench, corner, out):
     # (logs written before the exit code was recorded hold no such line)
     log = out / f"{bench}_{corner}.log"
     text = log.read_text() if log.exists() else ""
-    figures = summary_figures(text, bench, corner)
     code = re.search(r"^exit code (-?\d+)$", text, re.M)
-    if figures is None or (code and code.group(1) != "0"):
-        last = [line for line in text.splitlines() if line.strip()][-1:] or ["no log"]
-        return bench, corner, None, last[0].strip()
-    return bench, corner, figures, ""
+    return outcome(bench, corner, summary_figures(text, bench, corner), text, bool(code and code.group(1) != "0"),
+                   "no log")
 
 
 def judge(value, row):
