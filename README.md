@@ -108,8 +108,9 @@ by `make long` (`long_runs` in `signoff/pending`). A full `mod` run at tt alone 
 pinned to one core, took 1277 s of CPU against 2122 s for the same run in CI (the same 470852
 iterations), about 3.7 s a cycle once the loop converts. On two cores CI would therefore take
 about 3.4 hours if every job ran as fast as that lone run (678 / 1.66 / 2 minutes) and 5.7
-hours at the speed of the CI run (678 / 2 minutes); neither was run on a two-core machine, and
-`ci_time` stays in `signoff/pending`.
+hours at the speed of the CI run (678 / 2 minutes), and a machine three times slower would take
+about 285 minutes of wall time: all past CI's 120-minute limit. Neither was run, and `ci_time`
+stays in `signoff/pending`.
 
 ## Ports
 
