@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl seq_cells test coefficients crossings clean
-all: netlist rtl seq_cells layout int1_schematic int1_sim
+all: netlist rtl seq_cells layout int1_schematic int1_sim int2_schematic int2_sim
 
 netlist: $(NETLISTS)
 
@@ -63,42 +63,47 @@ results:
 clean:
 	rm -rf build
 
-# first integrator layout, its picture and its LVS schematic
-.PHONY: layout layout_png int1_schematic
+# integrator layouts, their pictures and their LVS schematics
+.PHONY: layout layout_png int1_schematic int2_schematic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/int1.gds
+layout: build/layout/int1.gds build/layout/int2.gds
 
-build/layout/int1.gds: layout/int1.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl $(abspath build/layout) >build/layout/magic.log 2>&1 </dev/null
-	@grep -q '^wrote ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	klayout -zz -r layout/extblock.py -rd source=build/layout/int1_magic.gds -rd target=$@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl $(abspath build/layout) >build/layout/$*_magic.log 2>&1 </dev/null
+	@grep -q '^wrote ' build/layout/$*_magic.log || { tail -20 build/layout/$*_magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd source=build/layout/$*_magic.gds -rd target=$@
 
-layout_png: doc/int1_layout.png
+layout_png: doc/int1_layout.png doc/int2_layout.png
 
-doc/int1_layout.png: build/layout/int1.gds layout/png.py
+doc/%_layout.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 int1_schematic: build/int1/int1.spice
+int2_schematic: build/int2/int2.spice
 
 build/int1/int1.spice: spice/int1.spice build/xschem/ota_tc.spice build/xschem/cmfb_rd.spice
-	@mkdir -p build/int1
-	cat spice/int1.spice build/xschem/ota_tc.spice build/xschem/cmfb_rd.spice >$@
+build/int2/int2.spice: spice/int2.spice build/xschem/ota_tc2.spice build/xschem/cmfb_rd.spice
+build/int1/int1.spice build/int2/int2.spice:
+	@mkdir -p $(@D)
+	cat $^ >$@
 
-# simulation netlist of the drawn first integrator, fingers and resistor pieces merged
+# simulation netlists of the drawn integrators, fingers and resistor pieces merged
 # Magic's extraction is made through a copy of the configuration without its extracted key,
 # because signoff refuses a configuration whose extracted netlist is not built yet. Each CMFB
 # divider segment is kept as two elements, because one lumps its body capacitance and moves
 # the common-mode phase margin by 2 degrees.
-.PHONY: int1_sim
+.PHONY: int1_sim int2_sim
 int1_sim: build/int1/int1_sim.spice
+int2_sim: build/int2/int2_sim.spice
 
-build/int1/int1_sim.spice: build/layout/int1.gds build/int1/int1.spice layout/merge_extracted.py signoff/orpine_sigma_int1.toml
-	@mkdir -p build/int1
-	sed '/^extracted = /d' signoff/orpine_sigma_int1.toml >build/int1/int1_extract.toml
-	signoff extract build/int1/int1_extract.toml int1 --out build/int1/extract
-	python3 layout/merge_extracted.py --parts 2 build/extracted/int1.spice build/int1/int1.spice $@
+build/int1/int1_sim.spice: build/layout/int1.gds build/int1/int1.spice signoff/orpine_sigma_int1.toml
+build/int2/int2_sim.spice: build/layout/int2.gds build/int2/int2.spice signoff/orpine_sigma_int2.toml
+build/int1/int1_sim.spice build/int2/int2_sim.spice: build/%_sim.spice: layout/merge_extracted.py
+	sed '/^extracted = /d' signoff/orpine_sigma_$(*F).toml >$(@D)/$(*F)_extract.toml
+	signoff extract $(@D)/$(*F)_extract.toml $(*F) --out $(@D)/extract
+	python3 layout/merge_extracted.py --parts 2 build/extracted/$(*F).spice build/$*.spice $@
 
 # model at tt, outside CI: DC transfer from -1 to +1 FS and a spectrum of 8 records, into build/model_sweep
 .PHONY: model_sweep plots

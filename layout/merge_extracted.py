@@ -15,6 +15,10 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?
 # Segment lengths may differ from the schematic by this much, as in LVS
 SEGMENT_TOLERANCE = 0.01
 
+# A resistor to ground this large only keeps an otherwise floating net solvable
+FLOATING_OHM = 1e12
+FLOATING_NODE = "floating"
+
 
 class NetlistError(Exception):
     pass
@@ -400,6 +404,57 @@ def move_capacitors(elements, moves, log):
     return replaced
 
 
+def join_floating(lines, kept, log):
+    """Join the nets that touch nothing but capacitors and a huge resistor to ground into one node"""
+    parsed = []
+    touching = defaultdict(list)
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*") or tokens[0][0].upper() not in "CRX":
+            parsed.append(None)
+            continue
+        if tokens[0][0].upper() == "X":
+            nodes = [token for token in tokens[1:] if "=" not in token][:-1]
+            parsed.append(("X", nodes, None))
+        else:
+            parsed.append((tokens[0][0].upper(), tokens[1:3], parse_number(tokens[3], tokens[0])))
+        for node in parsed[-1][1]:
+            touching[node.lower()].append(parsed[-1])
+
+    def holder(entry, node):
+        kind, nodes, value = entry
+        return kind == "R" and value >= FLOATING_OHM and {other.lower() for other in nodes} == {node, "0"}
+
+    floating = {node for node, found in touching.items()
+                if node not in kept and node != "0"
+                and all(entry[0] == "C" or holder(entry, node) for entry in found)
+                and any(holder(entry, node) for entry in found)}
+    if not floating:
+        return lines
+    out = []
+    joined = dropped = 0.0
+    holders = 0
+    for line, entry in zip(lines, parsed):
+        if entry is None or not any(node.lower() in floating for node in entry[1]):
+            out.append(line)
+            continue
+        kind, nodes, value = entry
+        name = line.split()[0]
+        if kind == "R":
+            if holders == 0:
+                out.append(f"{name} {FLOATING_NODE} 0 {value:.6g}")
+            holders += 1
+            continue
+        first, second = (FLOATING_NODE if node.lower() in floating else node for node in nodes)
+        if first == second:
+            dropped += value
+            continue
+        joined += value
+        out.append(f"{name} {first} {second} {value:.6g}")
+    log(f"joined {len(floating)} floating nets into {FLOATING_NODE}, keeping {joined * 1e15:.3f} fF "
+        f"and dropping {dropped * 1e15:.3f} fF between them")
+    return out
+
 def merge(extracted_text, schematic_text, log=print, source="extraction", schematic_source="schematic", parts=1):
     subckt, header, elements, footer = read_extraction(extracted_text, source)
     leaves, nets = read_schematic(schematic_text, schematic_source, subckt["name"])
@@ -419,15 +474,20 @@ def merge(extracted_text, schematic_text, log=print, source="extraction", schema
             out.append(element.text)
         elif replaced[id(element)] is not None:
             out.append(replaced[id(element)])
-    out += [subckt["ended"]] + footer
+    body = join_floating("\n".join(out[len(header) + 1:]).splitlines(),
+                         nets | {port.lower() for port in subckt["ports"]}, log)
+    out = out[:len(header) + 1] + body + [subckt["ended"]] + footer
 
     before = defaultdict(int)
     for element in devices:
         before[element.model] += 1
     after = defaultdict(int)
-    for element in devices:
-        if replaced.get(id(element), element.text) is not None:
-            after[element.model] += 1
+    for line in body:
+        tokens = line.split()
+        if tokens and tokens[0][0].upper() in "CR":
+            after[tokens[0][0].upper()] += 1
+        elif tokens and tokens[0][0].upper() == "X":
+            after[[token for token in tokens[1:] if "=" not in token][-1].lower()] += 1
     capacitance = sum(element.value for element in devices if element.model == "C")
     log(f"capacitance {capacitance * 1e15:.3f} fF in the extraction")
     for model in sorted(before):

@@ -290,14 +290,13 @@ def characterise(folder, header, netlist):
         print(f"{name}: {time.monotonic() - begin:.1f} s", flush=True)
         return text
 
-    # Read the sizes that the corner's cells and the int2 schematic give
+    # Read the sizes that the corner's cells give
     cells = netlist.read_text(errors="replace")
-    int2 = (ROOT / "spice" / "int2.spice").read_text()
     sizes = {}
     sizes["rin_w"], sizes["rin_l"] = instance_size(cells, "int1", "rppd", ("INP", "VGP"))
     sizes["c1_w"], sizes["c1_l"] = instance_size(cells, "int1", "cap_cmim", ("VGP", "X1N"))
-    sizes["c2_w"], sizes["c2_l"] = instance_size(int2, "int2", "cap_cmim", ("VGP", "QN"))
-    sizes["cff_w"], sizes["cff_l"] = instance_size(int2, "int2", "cap_cmim", ("X1P", "VGP"))
+    sizes["c2_w"], sizes["c2_l"] = instance_size(cells, "int2", "cap_cmim", ("VGP", "QN"))
+    sizes["cff_w"], sizes["cff_l"] = instance_size(cells, "int2", "cap_cmim", ("X1P", "VGP"))
 
     # Run both integrators in their loop
     # The virtual grounds also carry the body capacitance of the resistor pieces that end on them

@@ -73,7 +73,7 @@ def loop_gain(mode, voltages, currents):
 
 
 def margin(frequency, gain):
-    # Take the last unity crossing, then wrap its phase into (-360, 0]
+    # Take the last unity crossing, its phase followed from the lowest frequency
     decibels = 20 * np.log10(np.abs(gain))
     if decibels[0] <= 0:
         raise LoopError(f"the loop gain is {decibels[0]:.2f} dB at {frequency[0]:.4g} Hz, never above unity")
@@ -85,10 +85,13 @@ def margin(frequency, gain):
     share = decibels[k] / (decibels[k] - decibels[k + 1])
     log_f = np.log10(frequency)
     crossover = 10 ** (log_f[k] + share * (log_f[k + 1] - log_f[k]))
+    # Start the phase in (-270, 90]: negative feedback starts near 0, positive near -180. A
+    # phase that falls past -360 before the crossover then reads unstable, which a wrap of the
+    # crossover phase alone would hide.
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * math.floor((phase[0] + 270) / 360)
     at_crossover = phase[k] + share * (phase[k + 1] - phase[k])
-    wrapped = at_crossover - 360 * math.ceil(at_crossover / 360)
-    return crossover, at_crossover, 180 + wrapped
+    return crossover, at_crossover, 180 + at_crossover
 
 
 def figures(folder, mode):

@@ -71,6 +71,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--drawn-int1", type=float, required=True,
                         help="int1's drawn area in um2, from signoff's int1.area_um2")
+    parser.add_argument("--drawn-int2", type=float, required=True,
+                        help="int2's drawn area in um2, from signoff's int2.area_um2")
     parser.add_argument("--sequencer", type=float, required=True,
                         help="the sequencer's standard-cell instance area in um2, from the flow")
     args = parser.parse_args()
@@ -82,20 +84,26 @@ def main():
     circuits["wake_seq"] = []
     whole, whole_areas = Counter(), Counter()
     expand(circuits, TOP, whole, whole_areas)
-    int1, int1_areas = Counter(), Counter()
-    expand(circuits, "int1", int1, int1_areas)
+    drawn = {}
+    for name in ("int1", "int2"):
+        counts, areas = Counter(), Counter()
+        expand(circuits, name, counts, areas)
+        drawn[name] = sum(areas.values())
 
-    # Scale by the drawn int1's ratio of area to device footprints
-    ratio = args.drawn_int1 / sum(int1_areas.values())
-    analog = sum(whole_areas.values())
+    # Scale the blocks not drawn by the drawn integrators' ratio of area to device footprints
+    drawn_area = args.drawn_int1 + args.drawn_int2
+    ratio = drawn_area / sum(drawn.values())
+    rest = sum(whole_areas.values()) - sum(drawn.values())
     sequencer = args.sequencer / 0.5
     print("device footprints of the whole macro:")
     for model in sorted(whole):
         print(f"  {model}: {whole[model]} devices, {whole_areas[model]:.0f} um2")
-    print(f"int1 device footprints {sum(int1_areas.values()):.0f} um2, drawn {args.drawn_int1:.0f} um2, "
-          f"ratio {ratio:.2f}")
+    for name, area in drawn.items():
+        print(f"{name} device footprints {area:.0f} um2")
+    print(f"int1 and int2 drawn {drawn_area:.0f} um2, ratio to their footprints {ratio:.2f}")
+    print(f"blocks not drawn: footprints {rest:.0f} um2, estimate {rest * ratio:.0f} um2")
     print(f"sequencer at 50 % utilisation: {sequencer:.0f} um2")
-    print(f"estimate_um2 = {analog * ratio + sequencer:.0f}")
+    print(f"estimate_um2 = {drawn_area + rest * ratio + sequencer:.0f}")
     return 0
 
 

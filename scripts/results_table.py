@@ -6,25 +6,26 @@ import sys
 import tomllib
 from pathlib import Path
 
-# What each bench simulates; int1 is the extracted layout wherever a bench holds it
+# What each bench simulates; int1 and int2 are the extracted layouts wherever a bench holds them
 SOURCES = {
-    "mod": "schematic, int1 extracted, whole circuit",
-    "mod_pd": "schematic, int1 extracted, whole circuit with the routed sequencer",
-    "loop_impulse": "schematic, int1 extracted, loop filter and both DACs",
-    "int1_loop": "int1 extracted, with its loads",
-    "int2_loop": "schematic int2, with its loads and the extracted int1",
-    "ota_offset": "schematic, int1 extracted, mismatch",
+    "mod": "schematic, int1 and int2 extracted, whole circuit",
+    "mod_pd": "schematic, int1 and int2 extracted, whole circuit with the routed sequencer",
+    "loop_impulse": "schematic, int1 and int2 extracted, loop filter and both DACs",
+    "int1_loop": "int1 and int2 extracted, with their loads",
+    "int2_loop": "int2 and int1 extracted, with their loads",
+    "ota_offset": "schematic, int1 and int2 extracted, mismatch",
     "comp_offset": "schematic, mismatch",
     "bias_start": "schematic, bias with the sequencer",
     "dac_edge": "schematic, delay line and taps",
     "seq_bench": "RTL in Icarus, the model attached",
     "seq_flow": "routed sequencer",
     "int1_alone": "int1 extracted, biased from the bench",
-    "model": "model, block figures of the corner from the schematic blocks and the extracted int1",
+    "int2_alone": "int2 extracted, biased from the bench",
+    "model": "model, block figures of the corner from the schematic blocks and the extracted int1 and int2",
 }
 # Figures that a bench computes from something other than its own circuit
 FIGURE_SOURCES = {
-    "mod.model_diff_pct": "model beside the whole circuit (schematic, int1 extracted)",
+    "mod.model_diff_pct": "model beside the whole circuit (schematic, int1 and int2 extracted)",
 }
 
 

@@ -2,6 +2,8 @@
 
 .subckt int2 X1P X1N VGP VGN OUTP OUTN QP QN RST_H RSTB_H VBN VCN VCP VBP VCMO AVDD AVSS
 
+* OUTP and QP are one net, joined one level up, where the loop benches break it.
+
 * R2, 1.255 Mohm in eight segments
 XR2pa X1P r2p1 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
 XR2pb r2p1 r2p2 AVSS rppd w=0.5e-6 l=308.49e-6 b=0
@@ -44,12 +46,5 @@ XSgn VGP RST_H VGN AVSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSgp VGP RSTB_H VGN AVDD sg13_hv_pmos w=2u l=0.45u ng=1
 XSon QN RST_H QP AVSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSop QN RSTB_H QP AVDD sg13_hv_pmos w=2u l=0.45u ng=1
-
-* wire load estimate
-* OUTP and QP are one net, joined one level up. The loop benches break it there.
-Cwop QP AVSS 10f
-Cwon QN AVSS 10f
-Cwgp VGP AVSS 5f
-Cwgn VGN AVSS 5f
 
 .ends int2

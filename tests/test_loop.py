@@ -119,6 +119,16 @@ def test_positive_feedback_reads_unstable():
     assert margin == pytest.approx(-120.0, abs=0.3)
 
 
+
+# Check that a phase falling past a whole turn before the crossover reads unstable
+def test_phase_past_a_turn_reads_unstable():
+    s = 1j * FREQUENCY
+    gain = 1e4 / ((1 + s / 1e3) * (1 + s / 2e4) ** 4)
+    crossover, phase, margin = loop.margin(FREQUENCY, gain)
+    assert crossover == pytest.approx(67e3, rel=0.02)
+    assert phase == pytest.approx(-382.5, abs=0.5)
+    assert margin == pytest.approx(-202.5, abs=0.5)
+
 # Inputs that must fail
 def test_missing_file_fails(tmp_path):
     write(tmp_path, "dm", return_ratio(60.0))

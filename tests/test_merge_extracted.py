@@ -119,6 +119,39 @@ def test_chain_merges_and_keeps_capacitance(tmp_path):
     assert capacitance(text, "A", "B") == pytest.approx(0.5e-15)
 
 
+
+# Check that resistor-body nets held only by a huge resistor become one node with their capacitance
+def test_floating_nets_join(tmp_path):
+    extracted = (".subckt cell A B VSS\nXR A B VSS rppd l=100u w=0.5u\n"
+                 "Cb1 body_1 VSS 26f\nCb2 body_2 VSS 24f\nCc body_1 body_2 7f\nCa A body_1 0.2f\n"
+                 "Cd B body_2 0.3f\nCk held VSS 3f\nRfloat0 body_1 0 1e15\nRfloat1 body_2 0 1e15\n"
+                 "Rfloat2 held 0 1e15\nXM held A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends cell\n")
+    schematic = (".subckt cell A B VSS\nXR A B VSS rppd w=0.5e-6 l=100e-6\n"
+                 "XM held A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
+
+    result, text = run(tmp_path, extracted, schematic)
+    assert result.returncode == 0, result.stderr
+    assert "joined 2 floating nets" in result.stdout
+    assert "body_" not in text
+    assert capacitance(text, "floating", "VSS") == pytest.approx(50e-15)
+    assert capacitance(text, "A", "floating") == pytest.approx(0.2e-15)
+    assert capacitance(text, "B", "floating") == pytest.approx(0.3e-15)
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("Rfloat")] == ["floating", "held"]
+    assert capacitance(text, "held", "VSS") == pytest.approx(3e-15)
+
+
+# Check that a port is never joined, even when only capacitors touch it
+def test_port_never_joins(tmp_path):
+    extracted = (".subckt cell A B VSS\nXR A B VSS rppd l=100u w=0.5u\nCb body VSS 5f\n"
+                 "Cp B VSS 1f\nRfloat0 body 0 1e15\nRfloat1 B 0 1e15\n.ends cell\n")
+    schematic = ".subckt cell A B VSS\nXR A B VSS rppd w=0.5e-6 l=100e-6\n.ends\n"
+
+    result, text = run(tmp_path, extracted, schematic)
+    assert result.returncode == 0, result.stderr
+    assert "joined 1 floating nets" in result.stdout
+    assert capacitance(text, "B", "VSS") == pytest.approx(1e-15)
+    assert "Rfloat1 B 0" in text
+
 # Check that a chain is cut at a schematic node that the layout left unnamed
 def test_chain_keeps_schematic_segments(tmp_path):
     names = ["A"] + [f"net_{index}" for index in range(1, 24)] + ["B"]

@@ -28,7 +28,7 @@ def test_every_corner_and_source(tmp_path):
     text, missing = results_table.table(Path("signoff/top.toml"), values, "a test run", tmp_path)
     assert "tt: 67.16; ss_cold: 66.7 dB" in text
     assert "tt vin=0.5: 11.02 mV" in text
-    assert "int1 extracted, with its loads" in text
+    assert "int1 and int2 extracted, with their loads" in text
     assert "<= 20 ps (stretch)" in text
     assert "tt 3sigma: -2.115 to 2.518 ps" in text
     assert missing == []
