@@ -204,7 +204,7 @@ result. The ``model`` bench takes eight records, at tone phases k pi/4 with nois
 from the reset state, and reports their mean (``sndr_db``) and the worst (``sndr_worst_db``).
 
 The model takes its block figures from block simulations at the same corner: loaded gain,
-GBW, offset and swing of both OTAs (extracted int1, schematic int2), the comparator's offset
+GBW, offset and swing of both OTAs (extracted int1 and int2), the comparator's offset
 and delay, the clock-to-DAC timing, every resistor path as a two-port with its delay, the
 capacitors, and the noise of the first integrator. That noise is an estimate from
 ``.noise``, because ngspice's devices are silent in transient, and it enters the model as
@@ -225,15 +225,18 @@ error is 0.13 to 0.52 % FS (``dc_error_mismatch``, same run).
 Area
 ----
 
-The first integrator as drawn (OTA1, its CMFB, R_in and C1) measures 66731 um2 (signoff's
-``int1.area_um2`` for ``signoff/orpine_sigma_int1.toml`` in the CI run of commit 30122b8,
-drawn layout). The
-rest of the macro is not drawn. An estimate from its devices, made on the netlists of commit
-9c7c43a, is 0.19 mm2 for the whole macro (188644 um2):
+Both integrators are drawn. The first (OTA1, its CMFB, R_in and C1) measures 66731 um2 and
+the second (OTA2, its CMFB, R2, C2 and C_ff) 72456 um2, as drawn (signoff's ``int1.area_um2``
+and ``int2.area_um2`` for ``signoff/orpine_sigma_int1.toml`` and
+``signoff/orpine_sigma_int2.toml``, run on the working tree of 2bfef94, 2026-12-25). The rest
+of the macro is not drawn, and its area is an estimate:
 ``scripts/area_estimate.py`` sums a footprint for every device of the netlists (303 MOS, 106
-rppd and 21 cap_cmim), scales the sum by the drawn int1's ratio of area to its own device
-footprints (0.74), and adds the sequencer's standard cells at 50 % utilisation (1266 um2).
-The rppd resistors are 90 % of the device footprint. The FIR and compensation arms in one
-piece each keep their resistance and so their area.
+rppd and 21 cap_cmim), scales the footprints of the blocks not drawn by the drawn integrators'
+ratio of area to their own device footprints (0.76), and adds the sequencer's standard cells
+at 50 % utilisation (1266 um2). That gives 53302 um2 for the blocks not drawn and 0.19 mm2
+(193755 um2) for the whole macro, of which 139187 um2 is drawn (run on the working tree of
+2bfef94). The rppd resistors are 90 % of the device footprint.
 
 .. image:: int1_layout.png
+
+.. image:: int2_layout.png

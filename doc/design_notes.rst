@@ -470,6 +470,18 @@ Whole-circuit run longer than its rows need
    the release moved to 40.5 cycles, run side by side, took 918 and 814 s of CPU (11 % less);
    the full runs at tt took 2073 s at 1 ns and 1642 s at 2 ns, not side by side.
 
+Second integrator extracted
+   Side by side at tt and +0.5 FS over the first 16 us, each run pinned to a core of its own
+   with four to six other runs on the machine, the deck of 08d836a (int2 as schematic with
+   its wire-load estimates, int1 extracted) took 200.5 s of CPU (15474 accepted points, 64875
+   iterations, 3225 equations) and the deck with int2 extracted 204.6 s (15498, 64743, 3143):
+   2 % more a cycle. Without the joined resistor-body nets the extracted deck had 3543
+   equations and took 8 % more than the 08d836a deck in a first pair (289.7 against 267.6 s)
+   and 5 % more than the joined deck in a second (261.0 against 247.5 s). The merged int2 has
+   26 MOS and 48 rppd elements against the schematic's 24 and 32: the two extra MOS are the
+   input pair's shorted dummies, and each CMFB divider segment stays as two elements, as in
+   int1. The lean-cells gain of 1.51 times stands at about 1.48 times against 4e2f6d8.
+
 Whole-circuit run stopping at +-0.75 FS
    The run stopped 86 ns into the supply ramp at -0.75 and +0.75 FS. The input and references
    were applied at full value while AVDD was still low, and forward-biased the drain-to-well
@@ -541,6 +553,42 @@ Reset switches rerouted
    C1 and the 13 fF on an output 1 % of its load, and neither sets a coefficient, so the
    tracks were left as drawn. DRC is clean and LVS matches (``signoff run
    signoff/orpine_sigma_int1.toml``).
+
+Second integrator layout
+------------------------
+
+Drawing shared with the first integrator
+   int2 has the same OTA topology, the same CMFB cell and the same reset switches as int1, so
+   ``layout/draw.tcl`` now holds the drawing procedures, the row heights, the divider array, the
+   CMFB devices and their routing for both scripts. int1's GDS from the shared file was
+   compared with the one before it, layer by layer with KLayout, and with its labels: no shape
+   differs. int2 keeps int1's rows and frame with OTA2's fewer fingers, C2 and C_ff as mirrored
+   pairs in place of C1, and R2 as eight 308.49 um pieces a side on 1 um columns outside the
+   dividers. DRC was clean and LVS matched at the first run (``signoff run
+   signoff/orpine_sigma_int2.toml`` on the working tree, 2026-12-25).
+
+Floating resistor bodies slowing every DC and AC bench
+   With int2 extracted, ``int2_loop`` at tt took 11.5 minutes of one core against 85 s with
+   int2 as schematic (both with int1 extracted, on the working tree and on 08d836a, the machine
+   shared with five to seven other runs). Magic extracts the body of every rppd piece as a net
+   of its own that touches only capacitors, and signoff holds each with 1e15 ohm to ground:
+   208 such nets in int2 and 194 in int1. They carry 90 % of the extracted capacitance, mostly
+   to AVSS, and no device current. ``layout/merge_extracted.py`` now joins them into one node a
+   cell, keeping every capacitor to another net and dropping the 1.0 pF (int2) and 0.9 pF
+   (int1) between two bodies. ``int2_loop`` then took 30 s, and its figures moved by at most
+   1e-4 (gain 71.96 dB, 54.86 MHz, 84.994 and 93.763 degrees at tt, extracted). The merged
+   netlists keep 80 % of Magic's capacitance.
+
+Planted CMFB slip read as stable
+   The slip with the CMFB bypass capacitors tied to AVSS, made in the schematic and in the
+   drawing of both integrators, gave a common-mode loop whose phase falls past -360 degrees
+   before its 0.26 MHz crossover (67 dB of loop gain at 1 kHz). ``orpine.loop`` wrapped the
+   crossover phase into (-360, 0] and read 163.4 degrees of margin. It now follows the phase
+   from the lowest frequency, started in (-270, 90], and reads -196.6 degrees, so the row fails
+   (``int2_loop`` at tt on a patched copy, 2026-12-25).
+   A slip in the CMFB schematic alone no longer reaches any run: int1 and int2 are simulated
+   from their extractions, and the remade schematic views fail LVS and stop every run that
+   holds an integrator. The fault therefore changes both views and rebuilds both extractions.
 
 Model and SNDR
 --------------

@@ -204,6 +204,38 @@ proc frame {} {
     wire AVSS m1 70.0 206.4 71.0 219.6
 }
 
+# Input pair, two rows in common centroid with a shorted dummy at each end
+# Row N3 runs ABBA from the left and row N2 the mirror BAAB, so both devices share one centroid.
+# The rows end on a drain, so each dummy has its gate, source and drain on that drain.
+proc input_pair {fingers x0} {
+    global yn3 yn2
+    set ga {dn}
+    set gb {dp}
+    set ra {dn}
+    set rb {dp}
+    for {set i 0} {$i < $fingers} {incr i} {
+        set a [expr {($i % 4 == 0 || $i % 4 == 3) ? "VGP" : "VGN"}]
+        lappend ga $a
+        lappend gb [expr {$a eq "VGP" ? "VGN" : "VGP"}]
+    }
+    for {set i 0} {$i <= $fingers} {incr i} {
+        if {$i % 2} {
+            lappend ra tail
+            lappend rb tail
+        } else {
+            lappend ra [expr {$i % 4 == 0 ? "dn" : "dp"}]
+            lappend rb [expr {$i % 4 == 0 ? "dp" : "dn"}]
+        }
+    }
+    lappend ga [lindex $ra end]
+    lappend gb [lindex $rb end]
+    lappend ra [lindex $ra end]
+    lappend rb [lindex $rb end]
+    set bars {VGP {t 0} dn {t 1} VGN {b 0} dp {b 1}}
+    strip n $x0 $yn3 10 0.8 $ga $ra $bars
+    strip n $x0 $yn2 10 0.8 $gb $rb $bars
+}
+
 # CMFB dividers: p pieces on even columns from the right, n pieces on odd columns from the left
 # Each 2404 um segment is twelve pieces of 200.33 um, so a divider is 96 pieces in series.
 # The n pieces stand 1.2 um higher, so each divider's Metal1 jumpers pass the other's heads.

@@ -39,33 +39,7 @@ dividers QP QN
 strip n 99.0 [expr {$yn4 + 3}] 7 2.0 {VBN VBN VBN VBN} {AVSS tail AVSS tail AVSS} {VBN {t 0}}
 wire VBN m1 109.0 [expr {$yn4 + 10.3}] 129.0 [expr {$yn4 + 10.6}]
 
-# Input pair, two rows in common centroid with a shorted dummy at each end
-# Row N3 runs ABBA from the left and row N2 the mirror BAAB, so both devices share one centroid.
-set ga {dn}
-set gb {dp}
-set ra {dn}
-set rb {dp}
-for {set i 0} {$i < 14} {incr i} {
-    set a [expr {($i % 4 == 0 || $i % 4 == 3) ? "VGP" : "VGN"}]
-    lappend ga $a
-    lappend gb [expr {$a eq "VGP" ? "VGN" : "VGP"}]
-}
-for {set i 0} {$i <= 14} {incr i} {
-    if {$i % 2} {
-        lappend ra tail
-        lappend rb tail
-    } else {
-        lappend ra [expr {$i % 4 == 0 ? "dn" : "dp"}]
-        lappend rb [expr {$i % 4 == 0 ? "dp" : "dn"}]
-    }
-}
-lappend ga [lindex $ra end]
-lappend gb [lindex $rb end]
-lappend ra [lindex $ra end]
-lappend rb [lindex $rb end]
-set pairbars {VGP {t 0} dn {t 1} VGN {b 0} dp {b 1}}
-strip n 96.2 $yn3 10 0.8 $ga $ra $pairbars
-strip n 96.2 $yn2 10 0.8 $gb $rb $pairbars
+input_pair 14 96.2
 
 # NMOS cascodes (row N1)
 set g7 [lrepeat 7 VCN]
