@@ -314,9 +314,14 @@ Cases met while building the model
      - A slip inside OTA2 that collapses its gain also moves q's common mode past what the
        block deck accepts, so the model bench stops without a figure and such a planted
        fault would crash rather than be caught.
-     - The planted fault is a unit slip in int2's wire load, which keeps the operating point
-       and drops OTA2's GBW from 74 to 14 MHz.
-     - ``[[fault]] ota2_load_slip`` (row ``sndr_loss``)
+     - The planted fault was a unit slip in int2's wire load, which kept the operating point
+       and dropped OTA2's GBW from 74 to 14 MHz. With int2 drawn that estimate is gone, and
+       the fault is a slip in the schematic bias generator: the VCN-to-VCMO resistor typed ten
+       times too long, which keeps an operating point the block deck accepts, takes OTA1 to
+       52 dB and both swings to 0.39 and 0.16 V, and gives 10.95 dB of SNDR loss at tt
+       (``signoff sim ... model --corner tt`` on a patched copy, 2026-12-25, extracted int1
+       and int2).
+     - ``[[fault]] vcmo_ladder_slip`` (row ``sndr_loss``)
    * - M-3
      - minor
      - The model's block deck repeats the compensation taps' wiring from ``fir_dac.spice`` by
