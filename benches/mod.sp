@@ -40,7 +40,7 @@ RPD PD_SRC PD 50
 * Time points only: these three sources drive nothing but their own resistors. Their
 * corners are breakpoints, where ngspice lands a step and starts again from a short one.
 * The delayed-clock edges come about 10 ns after each CLK edge and have no breakpoint of
-* their own. With trtol 3 (below) and corners at 7 and 9 ns alone, Newton stopped with
+* their own. With trtol 3 and corners at 7 and 9 ns alone, Newton stopped with
 * 'timestep too small' on the falling delayed-clock edge in the first 5 us at ss_cold, at
 * each input tried. Corners every 2 ns from 7 to 13 ns after each CLK edge hold the step
 * short over those edges.
@@ -69,11 +69,11 @@ XDUT AVDD 0 DVDD 0 INP INN VREFP VREFN CLK PD BS READY orpine_sigma
 * Loosen reltol and use KLU for the whole circuit. At 1e-4 the mod run at tt
 * and +0.5 FS took 59 minutes of one core, and at 1e-3 it gave the same bits.
 * KLU cut a 6 us run from 202 to 156 s.
-* ngspice sets trtol to 1 for the d_cosim bridges; xtrtol=2 sets it to 2, with the pacing
-* sources above and a 5 ns maximum step (doc/design_notes.rst, Whole-circuit CPU). With the
-* lean switching cells, xtrtol=3 stopped with 'timestep too small' 13.03 us into the run at
-* tt, and a 10 ns step stopped at a CLK edge after 18.9 to 37.1 us at ff_hot.
-.options reltol=1e-3 klu xtrtol=2
+* ngspice sets trtol to 1 for the d_cosim bridges. Keep it there, with the pacing sources
+* above and a 5 ns maximum step: with both integrators extracted, xtrtol=2 stopped three of
+* the 14 runs with 'timestep too small' (ff_hot 0 FS, ss_cold +0.5 FS, a mismatch sample at
+* tt), for 20 % less CPU (doc/design_notes.rst, Whole-circuit CPU).
+.options reltol=1e-3 klu
 
 .control
 set num_threads=1

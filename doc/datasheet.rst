@@ -216,11 +216,12 @@ Offsets
 -------
 
 The offsets are untrimmed. Over 30 fixed-seed mismatch samples at tt, OTA1's input offset
-is 2.52 mV (3-sigma), OTA2's 4.01 mV and the comparator's 58.6 mV (schematic with int1
-extracted, the CI run of commit 30122b8). OTA1's counts twice at the input, because R_in equals
+is 2.52 mV (3-sigma), OTA2's 2.84 mV and the comparator's 58.6 mV (schematic with int1 and
+int2 extracted, the CI run of commit 5147832). OTA1's counts twice at the input, because R_in equals
 the four FIR taps in parallel, and the other two are divided by the integrators' gains. In
-the five whole-circuit mismatch samples at +0.5 FS, where the gain error shows too, the DC
-error is 0.13 to 0.52 % FS (``dc_error_mismatch``, same run).
+the whole-circuit mismatch samples at +0.5 FS, where the gain error shows too, the DC error
+is 0.18 to 0.51 % FS (``dc_error_mismatch``, samples 1, 2, 4 and 5 of the same run; the third
+stopped before its window).
 
 Area
 ----
@@ -228,7 +229,7 @@ Area
 Both integrators are drawn. The first (OTA1, its CMFB, R_in and C1) measures 66731 um2 and
 the second (OTA2, its CMFB, R2, C2 and C_ff) 72456 um2, as drawn (signoff's ``int1.area_um2``
 and ``int2.area_um2`` for ``signoff/orpine_sigma_int1.toml`` and
-``signoff/orpine_sigma_int2.toml``, run on the working tree of 2bfef94, 2026-12-25). The rest
+``signoff/orpine_sigma_int2.toml``, the CI run of commit 5147832, 2026-12-25). The rest
 of the macro is not drawn, and its area is an estimate:
 ``scripts/area_estimate.py`` sums a footprint for every device of the netlists (303 MOS, 106
 rppd and 21 cap_cmim), scales the footprints of the blocks not drawn by the drawn integrators'

@@ -482,6 +482,23 @@ Second integrator extracted
    input pair's shorted dummies, and each CMFB divider segment stays as two elements, as in
    int1. The lean-cells gain of 1.51 times stands at about 1.48 times against 4e2f6d8.
 
+Whole-circuit runs stopping with int2 extracted
+   In the clean-clone CI run of 5147832 (2026-12-25) three of the 14 ``mod`` runs stopped with
+   'timestep too small': ff_hot at 0 FS 1.03 us into the run, during the bias start-up,
+   ss_cold at +0.5 FS 55.35 us in, 128 cycles after READY, with a singular matrix on an inner
+   node of int1's R_in, and the third mismatch sample at tt and +0.5 FS 62.17 us in, 151
+   cycles after READY. The CI runs of 981d0a8 and 30122b8, with int2 as schematic, ran all 14
+   each. The stops repeat at the same instant from the CI run's own decks. With the floating
+   resistor-body nets left apart, as before the merge joined them, the mismatch sample
+   stopped at the same 62.17 us, so the join is not their cause, while at ss_cold the run with
+   the nets apart went through. With xtrtol 1 (trtol 1 for the d_cosim bridges) in place of 2,
+   all three went through: ff_hot at 0 FS over its first 4 us, and both late cases to their
+   end (ss_cold +0.5 FS: error 0.254 % FS, READY 12.67 us; the mismatch sample: 0.133 % FS;
+   2442 and 2397 s of one core each, three runs on the machine). ``mod`` now runs at trtol 1.
+   Over the first 16 us at tt and +0.5 FS, side by side and pinned, trtol 1 took 374.3 s
+   (18334 points) against 299.8 s (15498) at xtrtol 2, 1.25 times the CPU. The full CI was not
+   run again after this change; the other eleven runs were not repeated at trtol 1.
+
 Whole-circuit run stopping at +-0.75 FS
    The run stopped 86 ns into the supply ramp at -0.75 and +0.75 FS. The input and references
    were applied at full value while AVDD was still low, and forward-biased the drain-to-well
@@ -583,9 +600,16 @@ Planted CMFB slip read as stable
    The slip with the CMFB bypass capacitors tied to AVSS, made in the schematic and in the
    drawing of both integrators, gave a common-mode loop whose phase falls past -360 degrees
    before its 0.26 MHz crossover (67 dB of loop gain at 1 kHz). ``orpine.loop`` wrapped the
-   crossover phase into (-360, 0] and read 163.4 degrees of margin. It now follows the phase
-   from the lowest frequency, started in (-270, 90], and reads -196.6 degrees, so the row fails
-   (``int2_loop`` at tt on a patched copy, 2026-12-25).
+   crossover phase into (-360, 0] and read 163.4 degrees of margin. Following the phase from
+   the lowest frequency instead read -196.6 degrees (``int2_loop`` at tt on a patched copy,
+   2026-12-25), but in the CI run of 5147832 it read int1's common-mode margin at ff_hot as
+   440.6 degrees: there the phase rises smoothly by about 290 degrees between 30 kHz and
+   1 MHz (the same at 200 points a decade, steps under 3 degrees), and the wrap had read
+   80.6. The margin is now read as it stands when the followed phase falls past -180 degrees
+   while the gain is above unity, and wrapped into (-360, 0] otherwise. On the loop data of
+   that CI run every unpatched margin reads as the wrap read it (int1 69.7 to 71.8 and 80.6 to
+   82.4 degrees, int2 84.1 to 85.6 and 93.1 to 94.4), and the slip reads -196.5, -177.4 and
+   -219.7 degrees at tt, ss_cold and ff_hot.
    A slip in the CMFB schematic alone no longer reaches any run: int1 and int2 are simulated
    from their extractions, and the remade schematic views fail LVS and stop every run that
    holds an integrator. The fault therefore changes both views and rebuilds both extractions.

@@ -85,13 +85,18 @@ def margin(frequency, gain):
     share = decibels[k] / (decibels[k] - decibels[k + 1])
     log_f = np.log10(frequency)
     crossover = 10 ** (log_f[k] + share * (log_f[k + 1] - log_f[k]))
-    # Start the phase in (-270, 90]: negative feedback starts near 0, positive near -180. A
-    # phase that falls past -360 before the crossover then reads unstable, which a wrap of the
-    # crossover phase alone would hide.
+    # Follow the phase from the lowest frequency, started in (-270, 90]: negative feedback
+    # starts near 0, positive near -180. A loop whose phase falls past -180 while its gain is
+    # above unity reads its crossover phase as it stands, so a fall past -360 reads unstable.
+    # Otherwise the crossover phase is wrapped into (-360, 0], because a doublet can carry the
+    # followed phase up by a whole turn (int1's common-mode loop at ff_hot).
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * math.floor((phase[0] + 270) / 360)
     at_crossover = phase[k] + share * (phase[k + 1] - phase[k])
-    return crossover, at_crossover, 180 + at_crossover
+    if np.any(phase[:k + 1][above[:k + 1]] < -180):
+        return crossover, at_crossover, 180 + at_crossover
+    wrapped = at_crossover - 360 * math.ceil(at_crossover / 360)
+    return crossover, wrapped, 180 + wrapped
 
 
 def figures(folder, mode):

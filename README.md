@@ -27,52 +27,59 @@ to the noise transfer function (1 - z^-1)^2.
 
 ## Results
 
-The whole circuit converts at every input and corner of the main rows, with every analog block
-as transistors, the first integrator as its extracted layout and the sequencer in d_cosim.
-Every row at every corner, with the source of each figure, is in `doc/results.rst`, made by
-`make results` from the CI run of commit 30122b8 (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25), which ended SIGNOFF OPEN on `orpine_sigma` and SIGNOFF PASS on
-`orpine_sigma_int1`. The limits are the specification's. The worst value of each row over its
-corners and points in that run:
+Both integrators are drawn, and every bench that holds one simulates its extracted layout. The
+whole circuit converts with every analog block as transistors, both integrators as their
+extractions and the sequencer in d_cosim. The figures below are from the CI run of commit
+5147832 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). It ended SIGNOFF PASS on
+`orpine_sigma_int1` and `orpine_sigma_int2` and SIGNOFF FAIL on `orpine_sigma`, because three
+of the 14 whole-circuit runs stopped with 'timestep too small' (ff_hot at 0 FS 1.03 us into the
+run, ss_cold at +0.5 FS and the third mismatch sample at tt 128 and 151 cycles after READY) and
+left their rows without a value. `doc/design_notes.rst` (Whole-circuit runs stopping with int2
+extracted) has the cause and the fix; `.ci/run` has not been run since that fix. The limits
+are the specification's. The worst value of each row over the corners and points that gave
+one in that run:
 
 | row | limit | worst value | where | source |
 |---|---|---|---|---|
-| dc_error (-0.5, 0, +0.5 FS, every corner) | <= 1 % FS | 0.315 % FS | ff_hot, +-0.5 FS | schematic, int1 extracted, whole circuit |
-| dc_error_typ | <= 1 % FS | 0.291 % FS | tt, -0.5 FS | same |
-| dc_error_mismatch (5 samples at +0.5 FS) | <= 1 % FS | 0.521 % FS | tt, sample 4 | same |
+| dc_error (-0.5, 0, +0.5 FS, every corner) | <= 1 % FS | 0.315 % FS | ff_hot, +-0.5 FS | schematic, int1 and int2 extracted, whole circuit; 7 of the 9 points (ff_hot 0 FS and ss_cold +0.5 FS stopped) |
+| dc_error_typ | <= 1 % FS | 0.303 % FS | tt, +0.5 FS | same, all three points |
+| dc_error_mismatch (5 samples at +0.5 FS) | <= 1 % FS | 0.509 % FS | tt, sample 4 | same, samples 1, 2, 4 and 5 |
 | active_current | <= 1.0 mA | 0.625 mA | tt, +0.5 FS | same |
-| wake_time | <= 20 us | 12.67 us | ss_cold | same |
+| wake_time | <= 20 us | 12.67 us | ss_cold | same, from the -0.5 and 0 FS runs |
 | wake_mean | <= 2 % FS | 0.78 % FS (one step of the 256-bit mean) | ff_hot | same |
-| x1_cm_wake, q_cm_wake (own rows) | <= 50 mV | 28.1, 40.3 mV | ff_hot | same |
+| x1_cm_wake, q_cm_wake (own rows) | <= 50 mV | 28.1, 40.3 mV | ff_hot | same, tt and ff_hot |
 | pd_current (95 C) | <= 2 uA | 1.32 uA | ff_hot | same, with the routed sequencer on the kit's cells |
-| ota1_gain, ota1_ugf | >= 60 dB, >= 31 MHz | 66.7 dB, 140.6 MHz | ss_cold | int1 extracted, with its loads |
-| ota1_pm, ota1_cm_pm | >= 55 deg | 69.8, 80.3 deg | ff_hot | same |
-| ota2_gain, ota2_ugf | >= 60 dB, >= 31 MHz | 71.5 dB, 46.2 MHz | ss_cold | schematic int2, with its loads |
-| ota2_pm, ota2_cm_pm | >= 55 deg | 85.8, 91.4 deg | ff_hot | same |
+| ota1_gain, ota1_ugf | >= 60 dB, >= 31 MHz | 66.7 dB, 140.5 MHz | ss_cold | int1 and int2 extracted, with their loads |
+| ota1_pm, ota1_cm_pm | >= 55 deg | 69.7 deg (ff_hot), 80.6 deg (ff_hot, read again with the present margin code; 440.6 as printed) | ff_hot | same |
+| ota2_gain, ota2_ugf | >= 60 dB, >= 31 MHz | 71.5 dB, 45.4 MHz | ss_cold | int2 and int1 extracted, with their loads |
+| ota2_pm, ota2_cm_pm | >= 55 deg | 84.1, 93.1 deg | ff_hot | same |
 | bias_start_ramp, bias_start_wake | >= 5 uA | 7.38 uA | ss_cold | schematic, bias with the sequencer |
-| loop_impulse | <= 1 % | 0.342 % | tt | schematic, int1 extracted, loop filter and both DACs |
-| ota1_offset, ota2_offset (own rows, 3-sigma, 30 samples) | <= 3.1, 50 mV | 2.52, 4.01 mV | tt | schematic, int1 extracted |
+| loop_impulse | <= 1 % | 0.310 % | tt | schematic, int1 and int2 extracted, loop filter and both DACs |
+| ota1_offset, ota2_offset (own rows, 3-sigma, 30 samples) | <= 3.1, 50 mV | 2.52, 2.84 mV | tt | schematic, int1 and int2 extracted |
 | comp_offset (own row, 3-sigma, 30 samples) | <= 100 mV | 58.6 mV | tt | schematic |
 | seq_bench, seq_reset | 0 | 0 | | RTL in Icarus |
 | seq_slack_slow, seq_slack_fast | >= 0 ns | 0.675, 0.225 ns | | routed sequencer, 5 % derate |
 | seq_route | 0 violations | 0 | | routed sequencer |
 | ota1_pm_drawn (`orpine_sigma_int1`) | >= 55 deg | 69.3 deg | ff_hot | int1 extracted, alone; DRC 0, LVS matched, area 66731 um2 |
+| ota2_pm_drawn (`orpine_sigma_int2`) | >= 55 deg | 84.5 deg | ff_hot | int2 extracted, alone; DRC 0, LVS matched, area 72456 um2 |
 | dac_edge_spread (stretch) | <= 20 ps | 6 ps (met) | ff_hot | schematic, delay line and taps |
-| sndr, sndr_stretch | >= 72 dB, >= 76 dB | 68.75 dB (missed, out of reach; 69.83 tt, 71.35 ff_hot) | ss_cold | model, mean of 8 records |
-| sndr_loss (own row) | <= 1 dB | 0.41 dB | tt | model against its own ideal loop |
-| model_agree | <= 0.5 % FS | 0.036 % FS | tt, ss_cold | model with the bench's source and references, beside the whole circuit at +0.5 FS |
+| sndr, sndr_stretch | >= 72 dB, >= 76 dB | 68.73 dB (missed, out of reach; 70.04 tt, 71.36 ff_hot) | ss_cold | model, mean of 8 records, block figures from the extracted integrators |
+| sndr_loss (own row) | <= 1 dB | 0.22 dB | ff_hot | model against its own ideal loop |
+| model_agree | <= 0.5 % FS | 0.000 % FS | tt, ff_hot | model with the bench's source and references, beside the whole circuit at +0.5 FS; ss_cold stopped |
 
 The offset rows are the design's own, set by the DC error budget at +0.5 FS
-(`doc/dc_error_budget.rst`); OTA1's limit fell from 4.0 to 3.1 mV when the budget took in the
-gain error from the source and references. All four planted faults were caught in that run:
-`cmfb_bypass_slip` fails ota2_cm_pm, `ota2_load_slip` (int2's output wire load typed in pF)
-fails sndr_loss, `wake_count_slip` (READY one clock early) fails seq_bench, and
-`int1_layout_slip` fails LVS. The SNDR rows miss because NTF (1 - z^-1)^2 with one bit allows
-about 70 dB at -6 dBFS and OSR 64; the analysis and three attempts are in `doc/design_notes.rst`
-(Model and SNDR), and `doc/datasheet.rst` is the user's guide. Every row that is not met stands
-in `signoff/pending`. signoff prints an error on `sndr` because it takes each locked
-out_of_reach entry as a file name; the row stays open and that is listed in `signoff/pending`
-(`sndr_out_of_reach_records`).
+(`doc/dc_error_budget.rst`). All five planted faults were caught in that run:
+`cmfb_bypass_slip` (the CMFB bypass capacitors tied to AVSS, in the schematic and in the
+drawing of both integrators) fails ota2_cm_pm, `vcmo_ladder_slip` (the VCN-to-VCMO resistor of
+the bias generator typed ten times too long) fails sndr_loss, `wake_count_slip` (READY one
+clock early) fails seq_bench, and `int1_layout_slip` and `int2_layout_slip` fail LVS. The SNDR
+rows miss because NTF (1 - z^-1)^2 with one bit allows about 70 dB at -6 dBFS and OSR 64; the
+analysis and three attempts are in `doc/design_notes.rst` (Model and SNDR), and
+`doc/datasheet.rst` is the user's guide. Every row that is not met stands in
+`signoff/pending`. signoff prints an error on `sndr` because it takes each locked out_of_reach
+entry as a file name; the row stays open and that is listed in `signoff/pending`
+(`sndr_out_of_reach_records`). `doc/results.rst` (`make results`) holds every row at every
+corner from the same run, with the rows of the stopped runs as not measured.
 
 The runs outside CI, each on the circuit as it is now unless said otherwise:
 
@@ -99,18 +106,27 @@ while the time points stay at about 310 a cycle. That is short of the 2x asked, 
 stays in `signoff/pending`. `doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with
 its figures.
 
-`.ci/run` on a clean clone of commit 30122b8 with an empty HOME (2026-12-25, this eight-core
-machine, nothing else running) passed in 5692 s of wall time (95 minutes) and 678 CPU-minutes;
-the 14 `mod` runs took 1958 to 2318 s of CPU each, eight at a time, and the three planted faults
-of `orpine_sigma` 604 s. The same run with the overload and DVDD-loss rows in the main
-configuration (commit 981d0a8) took 8174 s (136 minutes) and 788 CPU-minutes, so those rows run
-by `make long` (`long_runs` in `signoff/pending`). A full `mod` run at tt alone on the machine,
-pinned to one core, took 1277 s of CPU against 2122 s for the same run in CI (the same 470852
-iterations), about 3.7 s a cycle once the loop converts. On two cores CI would therefore take
-about 3.4 hours if every job ran as fast as that lone run (678 / 1.66 / 2 minutes) and 5.7
-hours at the speed of the CI run (678 / 2 minutes), and a machine three times slower would take
-about 285 minutes of wall time: all past CI's 120-minute limit. Neither was run, and `ci_time`
-stays in `signoff/pending`.
+With both integrators extracted, side by side over the same 16 us, the deck takes 2 % more CPU
+a cycle than that of 08d836a, where int2 was schematic (204.6 against 200.5 s), so the gain
+stands at about 1.48 times. The extractions are merged for simulation: parallel fingers become
+one device, each CMFB divider segment two rppd elements, and the resistor-body nets that Magic
+extracts as floating conductors one node a cell. Without that last step `int2_loop` took 11.5
+minutes a corner against 30 s.
+
+The `mod` deck is back at trtol 1 since that run, because three of its runs stopped at
+xtrtol 2: 1.25 times the CPU over the first 16 us at tt, so the gain against 4e2f6d8 stands at
+about 1.2 times, and CI is estimated at 105 to 110 minutes on eight cores. It was not run again.
+
+`.ci/run` on a clean clone of commit 5147832 with an empty HOME (2026-12-25, this eight-core
+machine, with two more whole-circuit runs of a fault check sharing it for its first 25
+minutes) took 5551 s of wall time (93 minutes) and 597 CPU-minutes; the 11 `mod` runs that
+went to their end took 2056 to 2621 s of wall time each, eight at a time, and the three
+planted faults of `orpine_sigma` 658 s. It ended SIGNOFF FAIL on `orpine_sigma` because three `mod` runs
+stopped (see Results). The clean-clone run of 30122b8, before int2 was drawn, passed in 5692 s
+and 678 CPU-minutes. On two cores CI would take about 5 hours (597 / 2
+minutes), and a machine three times slower about 280 minutes of wall time: both past CI's
+120-minute limit. Neither was run, and `ci_time` stays in `signoff/pending`. The overload and
+DVDD-loss rows run by `make long` (`long_runs` in `signoff/pending`).
 
 ## Ports
 
@@ -130,22 +146,24 @@ stays in `signoff/pending`.
 You need ngspice, xschem, Magic, KLayout, Netgen, Icarus Verilog, Yosys and OpenROAD with the flow under
 `FLOW_HOME`, Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
 the sign-off tool of this project. `signoff` judges every figure against the locked limits in
-`signoff/orpine_sigma.limits.toml` and `signoff/orpine_sigma_int1.limits.toml`. Only a last
+`signoff/orpine_sigma.limits.toml`, `signoff/orpine_sigma_int1.limits.toml` and
+`signoff/orpine_sigma_int2.limits.toml`. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing row is on the
 list in `signoff/pending`, which CI prints.
 
-Build the netlists, the sequencer and its routed netlist, and the first integrator's layout
-with its extraction, then run the whole circuit once at the typical corner and +0.5 FS:
+Build the netlists, the sequencer and its routed netlist, and both integrators' layouts with
+their extractions, then run the whole circuit once at the typical corner and +0.5 FS:
 
 ```
 make all
 signoff sim signoff/orpine_sigma.toml mod --corner tt --samples 0 --at vin=0.5
 ```
 
-That run took 33 to 38 minutes of wall time (2000 to 2300 s of CPU) in the CI runs of 981d0a8
-and 30122b8 on the eight-core machine, with seven other runs sharing it, and 21 minutes (1277 s)
-at 0 FS alone on the machine, 2026-12-25 (doc/design_notes.rst, Whole-circuit CPU); expect 20
-to 45 minutes, depending on the machine and on how many other runs share it. Without `--samples 0
+The deck now runs at trtol 1, which takes 1.25 times the CPU of the xtrtol 2 deck of the CI
+runs. At trtol 1 the runs at ss_cold and at tt (a mismatch sample), both at +0.5 FS, took 2442
+and 2397 s of one core with two other runs on the machine (2026-12-25, doc/design_notes.rst,
+Whole-circuit CPU); expect 25 to 60 minutes, depending on the machine and on how many other
+runs share it. Without `--samples 0
 --at vin=0.5` the command starts all eight runs that the rows ask for at tt, the five mismatch
 samples among them.
 
@@ -180,7 +198,7 @@ transfer from -1 to +1 FS and a spectrum of eight records, recorded in the datas
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted by `make netlist` |
 | `spice/` | upper levels: `int1`, `int2`, `fir_dac`, the top `orpine_sigma`, the d_cosim wrapper of the sequencer and its routed netlist on the kit's cells (generated by `flow/seq_spice.py`) |
-| `layout/` | the Magic script that draws int1, the EXTBlock step, the merge of its extraction and its picture |
+| `layout/` | the Magic scripts that draw int1 and int2 and the procedures they share, the EXTBlock step, the merge of their extractions and their pictures (`make layout_png`) |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `tb/` | the sequencer's self-checking Icarus testbenches, alone and with the model attached, and their runner |
 | `flow/` | the sequencer's run through the kit's OpenROAD flow |
