@@ -135,8 +135,9 @@ Power-down and wake-up
 
 With PD high the bias, both OTAs, the comparator and the clock generator are off, every DAC
 switch is open and the sequencer's clock is stopped. Leakage is then at most 1.32 uA at 95 C
-(``pd_current`` at ff_hot, schematic with int1 extracted and the routed sequencer, the CI run
-of commit 30122b8; 0.35 to 1.33 uA at the six crossing corners, ``doc/crossings.rst``).
+(``pd_current`` at ff_hot, schematic with int1 and int2 extracted and the routed sequencer,
+the CI run of commit 5147832; 0.35 to 1.33 uA at the six crossing corners with int2 as
+schematic, ``doc/crossings.rst``).
 
 When PD falls, the bias starts and raises its bias-good flag once its reference current has
 settled. The sequencer synchronises the release (two CLK edges), holds both integrators in
