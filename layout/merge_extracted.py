@@ -404,56 +404,52 @@ def move_capacitors(elements, moves, log):
     return replaced
 
 
-def join_floating(lines, kept, log):
-    """Join the nets that touch nothing but capacitors and a huge resistor to ground into one node"""
-    parsed = []
-    touching = defaultdict(list)
-    for line in lines:
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*") or tokens[0][0].upper() not in "CRX":
-            parsed.append(None)
-            continue
-        if tokens[0][0].upper() == "X":
-            nodes = [token for token in tokens[1:] if "=" not in token][:-1]
-            parsed.append(("X", nodes, None))
-        else:
-            parsed.append((tokens[0][0].upper(), tokens[1:3], parse_number(tokens[3], tokens[0])))
-        for node in parsed[-1][1]:
-            touching[node.lower()].append(parsed[-1])
+def two_terminal(element, first, second):
+    """The capacitor or resistor element between two other nodes"""
+    return Element(element.index, f"{element.name} {first} {second} {element.value:.6g}", element.name,
+                   [first, second], element.model, value=element.value)
 
-    def holder(entry, node):
-        kind, nodes, value = entry
-        return kind == "R" and value >= FLOATING_OHM and {other.lower() for other in nodes} == {node, "0"}
+
+def join_floating(body, kept, log):
+    """Join the nets that touch nothing but capacitors and a huge resistor to ground into one node"""
+    touching = defaultdict(list)
+    for element in body:
+        if isinstance(element, Element):
+            for node in element.nodes:
+                touching[node.lower()].append(element)
+
+    def holder(element, node):
+        return (element.model == "R" and element.value >= FLOATING_OHM
+                and {other.lower() for other in element.nodes} == {node, "0"})
 
     floating = {node for node, found in touching.items()
                 if node not in kept and node != "0"
-                and all(entry[0] == "C" or holder(entry, node) for entry in found)
-                and any(holder(entry, node) for entry in found)}
+                and all(element.model == "C" or holder(element, node) for element in found)
+                and any(holder(element, node) for element in found)}
     if not floating:
-        return lines
+        return body
     out = []
     joined = dropped = 0.0
     holders = 0
-    for line, entry in zip(lines, parsed):
-        if entry is None or not any(node.lower() in floating for node in entry[1]):
-            out.append(line)
+    for element in body:
+        if not isinstance(element, Element) or not any(node.lower() in floating for node in element.nodes):
+            out.append(element)
             continue
-        kind, nodes, value = entry
-        name = line.split()[0]
-        if kind == "R":
+        if element.model == "R":
             if holders == 0:
-                out.append(f"{name} {FLOATING_NODE} 0 {value:.6g}")
+                out.append(two_terminal(element, FLOATING_NODE, "0"))
             holders += 1
             continue
-        first, second = (FLOATING_NODE if node.lower() in floating else node for node in nodes)
+        first, second = (FLOATING_NODE if node.lower() in floating else node for node in element.nodes)
         if first == second:
-            dropped += value
+            dropped += element.value
             continue
-        joined += value
-        out.append(f"{name} {first} {second} {value:.6g}")
+        joined += element.value
+        out.append(two_terminal(element, first, second))
     log(f"joined {len(floating)} floating nets into {FLOATING_NODE}, keeping {joined * 1e15:.3f} fF "
         f"and dropping {dropped * 1e15:.3f} fF between them")
     return out
+
 
 def merge(extracted_text, schematic_text, log=print, source="extraction", schematic_source="schematic", parts=1):
     subckt, header, elements, footer = read_extraction(extracted_text, source)
@@ -474,20 +470,20 @@ def merge(extracted_text, schematic_text, log=print, source="extraction", schema
             out.append(element.text)
         elif replaced[id(element)] is not None:
             out.append(replaced[id(element)])
-    body = join_floating("\n".join(out[len(header) + 1:]).splitlines(),
-                         nets | {port.lower() for port in subckt["ports"]}, log)
-    out = out[:len(header) + 1] + body + [subckt["ended"]] + footer
+    # Read the written lines once: the floating nets are joined and the devices counted on them
+    body = [line if not line.strip() or line.startswith("*") else parse_element(number, line, "merged")
+            for number, line in enumerate("\n".join(out[len(header) + 1:]).splitlines(), 1)]
+    body = join_floating(body, nets | {port.lower() for port in subckt["ports"]}, log)
+    after = defaultdict(int)
+    for element in body:
+        if isinstance(element, Element):
+            after[element.model] += 1
+    out = (out[:len(header) + 1] + [element.text if isinstance(element, Element) else element for element in body]
+           + [subckt["ended"]] + footer)
 
     before = defaultdict(int)
     for element in devices:
         before[element.model] += 1
-    after = defaultdict(int)
-    for line in body:
-        tokens = line.split()
-        if tokens and tokens[0][0].upper() in "CR":
-            after[tokens[0][0].upper()] += 1
-        elif tokens and tokens[0][0].upper() == "X":
-            after[[token for token in tokens[1:] if "=" not in token][-1].lower()] += 1
     capacitance = sum(element.value for element in devices if element.model == "C")
     log(f"capacitance {capacitance * 1e15:.3f} fF in the extraction")
     for model in sorted(before):
