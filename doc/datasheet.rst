@@ -136,7 +136,7 @@ Power-down and wake-up
 With PD high the bias, both OTAs, the comparator and the clock generator are off, every DAC
 switch is open and the sequencer's clock is stopped. Leakage is then at most 1.32 uA at 95 C
 (``pd_current`` at ff_hot, schematic with int1 and int2 extracted and the routed sequencer,
-the CI run of commit 5147832; 0.35 to 1.33 uA at the six crossing corners with int2 as
+the CI run of commit 42fb719; 0.35 to 1.33 uA at the six crossing corners with int2 as
 schematic, ``doc/crossings.rst``).
 
 When PD falls, the bias starts and raises its bias-good flag once its reference current has
@@ -218,11 +218,10 @@ Offsets
 
 The offsets are untrimmed. Over 30 fixed-seed mismatch samples at tt, OTA1's input offset
 is 2.52 mV (3-sigma), OTA2's 2.84 mV and the comparator's 58.6 mV (schematic with int1 and
-int2 extracted, the CI run of commit 5147832). OTA1's counts twice at the input, because R_in equals
+int2 extracted, the CI run of commit 42fb719). OTA1's counts twice at the input, because R_in equals
 the four FIR taps in parallel, and the other two are divided by the integrators' gains. In
 the whole-circuit mismatch samples at +0.5 FS, where the gain error shows too, the DC error
-is 0.18 to 0.51 % FS (``dc_error_mismatch``, samples 1, 2, 4 and 5 of the same run; the third
-stopped before its window).
+is 0.13 to 0.50 % FS (``dc_error_mismatch``, the five samples of the same run).
 
 Area
 ----
@@ -230,7 +229,7 @@ Area
 Both integrators are drawn. The first (OTA1, its CMFB, R_in and C1) measures 66731 um2 and
 the second (OTA2, its CMFB, R2, C2 and C_ff) 72456 um2, as drawn (signoff's ``int1.area_um2``
 and ``int2.area_um2`` for ``signoff/orpine_sigma_int1.toml`` and
-``signoff/orpine_sigma_int2.toml``, the CI run of commit 5147832, 2026-12-25). The rest
+``signoff/orpine_sigma_int2.toml``, the CI run of commit 42fb719, 2026-12-25). The rest
 of the macro is not drawn, and its area is an estimate:
 ``scripts/area_estimate.py`` sums a footprint for every device of the netlists (303 MOS, 106
 rppd and 21 cap_cmim), scales the footprints of the blocks not drawn by the drawn integrators'

@@ -496,8 +496,9 @@ Whole-circuit runs stopping with int2 extracted
    end (ss_cold +0.5 FS: error 0.254 % FS, READY 12.67 us; the mismatch sample: 0.133 % FS;
    2442 and 2397 s of one core each, three runs on the machine). ``mod`` now runs at trtol 1.
    Over the first 16 us at tt and +0.5 FS, side by side and pinned, trtol 1 took 374.3 s
-   (18334 points) against 299.8 s (15498) at xtrtol 2, 1.25 times the CPU. The full CI was not
-   run again after this change; the other eleven runs were not repeated at trtol 1.
+   (18334 points) against 299.8 s (15498) at xtrtol 2, 1.25 times the CPU. In the clean-clone
+   CI run of 42fb719 (2026-12-25) all 14 runs went to their end at trtol 1, in 2319 to 2837 s
+   each, eight at a time, and the whole CI took 6367 s.
 
 Whole-circuit run stopping at +-0.75 FS
    The run stopped 86 ns into the supply ramp at -0.75 and +0.75 FS. The input and references

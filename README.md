@@ -30,27 +30,23 @@ to the noise transfer function (1 - z^-1)^2.
 Both integrators are drawn, and every bench that holds one simulates its extracted layout. The
 whole circuit converts with every analog block as transistors, both integrators as their
 extractions and the sequencer in d_cosim. The figures below are from the CI run of commit
-5147832 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). It ended SIGNOFF PASS on
-`orpine_sigma_int1` and `orpine_sigma_int2` and SIGNOFF FAIL on `orpine_sigma`, because three
-of the 14 whole-circuit runs stopped with 'timestep too small' (ff_hot at 0 FS 1.03 us into the
-run, ss_cold at +0.5 FS and the third mismatch sample at tt 128 and 151 cycles after READY) and
-left their rows without a value. `doc/design_notes.rst` (Whole-circuit runs stopping with int2
-extracted) has the cause and the fix; `.ci/run` has not been run since that fix. The limits
-are the specification's. The worst value of each row over the corners and points that gave
-one in that run:
+42fb719 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). It ended SIGNOFF PASS on
+`orpine_sigma_int1` and `orpine_sigma_int2` and SIGNOFF OPEN on `orpine_sigma`, with `sndr`
+the only open row, and all 14 whole-circuit runs went to their end. The limits are the
+specification's. The worst value of each row over the corners and points:
 
 | row | limit | worst value | where | source |
 |---|---|---|---|---|
-| dc_error (-0.5, 0, +0.5 FS, every corner) | <= 1 % FS | 0.315 % FS | ff_hot, +-0.5 FS | schematic, int1 and int2 extracted, whole circuit; 7 of the 9 points (ff_hot 0 FS and ss_cold +0.5 FS stopped) |
-| dc_error_typ | <= 1 % FS | 0.303 % FS | tt, +0.5 FS | same, all three points |
-| dc_error_mismatch (5 samples at +0.5 FS) | <= 1 % FS | 0.509 % FS | tt, sample 4 | same, samples 1, 2, 4 and 5 |
+| dc_error (-0.5, 0, +0.5 FS, every corner) | <= 1 % FS | 0.315 % FS | ff_hot, +-0.5 FS | schematic, int1 and int2 extracted, whole circuit |
+| dc_error_typ | <= 1 % FS | 0.291 % FS | tt, -0.5 FS | same |
+| dc_error_mismatch (5 samples at +0.5 FS) | <= 1 % FS | 0.497 % FS | tt, sample 4 | same |
 | active_current | <= 1.0 mA | 0.625 mA | tt, +0.5 FS | same |
-| wake_time | <= 20 us | 12.67 us | ss_cold | same, from the -0.5 and 0 FS runs |
+| wake_time | <= 20 us | 12.67 us | ss_cold | same, from the +0.5 FS runs |
 | wake_mean | <= 2 % FS | 0.78 % FS (one step of the 256-bit mean) | ff_hot | same |
-| x1_cm_wake, q_cm_wake (own rows) | <= 50 mV | 28.1, 40.3 mV | ff_hot | same, tt and ff_hot |
+| x1_cm_wake, q_cm_wake (own rows) | <= 50 mV | 28.1, 40.3 mV | ff_hot | same |
 | pd_current (95 C) | <= 2 uA | 1.32 uA | ff_hot | same, with the routed sequencer on the kit's cells |
 | ota1_gain, ota1_ugf | >= 60 dB, >= 31 MHz | 66.7 dB, 140.5 MHz | ss_cold | int1 and int2 extracted, with their loads |
-| ota1_pm, ota1_cm_pm | >= 55 deg | 69.7 deg (ff_hot), 80.6 deg (ff_hot, read again with the present margin code; 440.6 as printed) | ff_hot | same |
+| ota1_pm, ota1_cm_pm | >= 55 deg | 69.7, 80.6 deg | ff_hot | same |
 | ota2_gain, ota2_ugf | >= 60 dB, >= 31 MHz | 71.5 dB, 45.4 MHz | ss_cold | int2 and int1 extracted, with their loads |
 | ota2_pm, ota2_cm_pm | >= 55 deg | 84.1, 93.1 deg | ff_hot | same |
 | bias_start_ramp, bias_start_wake | >= 5 uA | 7.38 uA | ss_cold | schematic, bias with the sequencer |
@@ -65,7 +61,7 @@ one in that run:
 | dac_edge_spread (stretch) | <= 20 ps | 6 ps (met) | ff_hot | schematic, delay line and taps |
 | sndr, sndr_stretch | >= 72 dB, >= 76 dB | 68.73 dB (missed, out of reach; 70.04 tt, 71.36 ff_hot) | ss_cold | model, mean of 8 records, block figures from the extracted integrators |
 | sndr_loss (own row) | <= 1 dB | 0.22 dB | ff_hot | model against its own ideal loop |
-| model_agree | <= 0.5 % FS | 0.000 % FS | tt, ff_hot | model with the bench's source and references, beside the whole circuit at +0.5 FS; ss_cold stopped |
+| model_agree | <= 0.5 % FS | 0.036 % FS | tt, ss_cold | model with the bench's source and references, beside the whole circuit at +0.5 FS |
 
 The offset rows are the design's own, set by the DC error budget at +0.5 FS
 (`doc/dc_error_budget.rst`). All five planted faults were caught in that run:
@@ -79,7 +75,7 @@ analysis and three attempts are in `doc/design_notes.rst` (Model and SNDR), and
 `signoff/pending`. signoff prints an error on `sndr` because it takes each locked out_of_reach
 entry as a file name; the row stays open and that is listed in `signoff/pending`
 (`sndr_out_of_reach_records`). `doc/results.rst` (`make results`) holds every row at every
-corner from the same run, with the rows of the stopped runs as not measured.
+corner from the same run.
 
 The runs outside CI, each on the circuit as it is now unless said otherwise:
 
@@ -98,34 +94,29 @@ its cause and fix, in `doc/design_notes.rst`.
 
 The whole-circuit runs are the cost of CI: `mod` runs 14 times (three inputs at three corners
 and five mismatch samples at +0.5 FS at tt), each from the supply ramp to 292 cycles after
-READY. Side by side on this eight-core machine, at tt and +0.5 FS over the first 16 us, each
-run pinned to a core of its own, the deck of commit 4e2f6d8 took 149.5 s of CPU, 3.04 s a
-clock cycle, and the present deck 99.1 s, 2.02 s a cycle: 1.51 times less. The lean clock
-generator, flip-flops and tap switches and the FIR arms in one rppd piece cut the instances,
-while the time points stay at about 310 a cycle. That is short of the 2x asked, so `ci_time`
-stays in `signoff/pending`. `doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with
-its figures.
+READY. The present deck takes about 1.2 times less CPU a clock cycle than that of commit
+4e2f6d8, where 2x was asked, so `ci_time` stays in `signoff/pending`. Side by side on this
+eight-core machine, at tt and +0.5 FS over the first 16 us, each run pinned to a core of its
+own: the 4e2f6d8 deck took 149.5 s of CPU and the lean cells at xtrtol 2 99.1 s (1.51 times
+less); both integrators extracted add 2 % (204.6 against 200.5 s for the deck of 08d836a); and
+trtol 1, back since three runs stopped at xtrtol 2, takes 1.25 times the CPU of xtrtol 2 (374.3
+against 299.8 s). The lean clock generator, flip-flops and tap switches and the FIR arms in one
+rppd piece cut the instances, while the time points stay at about 310 a cycle.
+`doc/design_notes.rst` (Whole-circuit CPU) lists every attempt with its figures.
 
-With both integrators extracted, side by side over the same 16 us, the deck takes 2 % more CPU
-a cycle than that of 08d836a, where int2 was schematic (204.6 against 200.5 s), so the gain
-stands at about 1.48 times. The extractions are merged for simulation: parallel fingers become
-one device, each CMFB divider segment two rppd elements, and the resistor-body nets that Magic
-extracts as floating conductors one node a cell. Without that last step `int2_loop` took 11.5
-minutes a corner against 30 s.
+The extractions are merged for simulation: parallel fingers become one device, each CMFB
+divider segment two rppd elements, and the resistor-body nets that Magic extracts as floating
+conductors one node a cell. Without that last step `int2_loop` took 11.5 minutes a corner
+against 30 s.
 
-The `mod` deck is back at trtol 1 since that run, because three of its runs stopped at
-xtrtol 2: 1.25 times the CPU over the first 16 us at tt, so the gain against 4e2f6d8 stands at
-about 1.2 times, and CI is estimated at 105 to 110 minutes on eight cores. It was not run again.
-
-`.ci/run` on a clean clone of commit 5147832 with an empty HOME (2026-12-25, this eight-core
-machine, with two more whole-circuit runs of a fault check sharing it for its first 25
-minutes) took 5551 s of wall time (93 minutes) and 597 CPU-minutes; the 11 `mod` runs that
-went to their end took 2056 to 2621 s of wall time each, eight at a time, and the three
-planted faults of `orpine_sigma` 658 s. It ended SIGNOFF FAIL on `orpine_sigma` because three `mod` runs
-stopped (see Results). The clean-clone run of 30122b8, before int2 was drawn, passed in 5692 s
-and 678 CPU-minutes. On two cores CI would take about 5 hours (597 / 2
-minutes), and a machine three times slower about 280 minutes of wall time: both past CI's
-120-minute limit. Neither was run, and `ci_time` stays in `signoff/pending`. The overload and
+`.ci/run` on a clean clone of commit 42fb719 with an empty HOME (2026-12-25, this eight-core
+machine, with model runs on one core sharing it for its first 22 minutes) took 6367 s of wall
+time (106 minutes) and 730 CPU-minutes. The 14 `mod` runs took 2319 to 2837 s each, eight at a
+time in two waves, and the three planted faults of `orpine_sigma` 681 s. That is 14 minutes
+under CI's 120-minute limit; the landing CI of the same commit passed in 5867 s. On two cores CI would take about 3.7 to 6 hours by estimate (730
+CPU-minutes on two cores, less by as much as the 1.66 times that a `mod` run costs when eight
+share the machine), and a machine three times slower about 320 minutes: both past the limit.
+Neither was run, and `ci_time` stays in `signoff/pending`. The overload and
 DVDD-loss rows run by `make long` (`long_runs` in `signoff/pending`).
 
 ## Ports
