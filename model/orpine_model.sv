@@ -5,7 +5,8 @@ module orpine_model #(
 ) (
     input  logic clk,
     input  logic rls,
-    output logic bs
+    output logic bs,
+    output logic bz
 );
 
   localparam int PARAMETERS = 43;
@@ -54,8 +55,9 @@ module orpine_model #(
 
   // run options
   string parameter_path, bit_path, drive_path, q_path;
-  int cycles, substeps;
+  int cycles, substeps, levels;
   real dc_v, amplitude_v, frequency_hz, phase_rad;
+  real threshold_v, lower_vos_v;
   longint unsigned seed;
   bit ideal, open_loop, late;
 
@@ -70,7 +72,7 @@ module orpine_model #(
   real comp_source [0:TAPS-1];
   real fir_current, fir_late_current, comp_current;
 
-  // feedback value d = +1 or -1 of bit v[m], kept at index m + 4
+  // feedback level d = +1 or -1 of bit v[m], or 0 in the three-level mode, kept at index m + 4
   real feedback [];
   int decided;
 
@@ -662,28 +664,41 @@ module orpine_model #(
                    + g_comp_s[2] * comp_source[2] + g_comp_s[3] * comp_source[3];
   endtask
 
-  // decide v[n]: comparator at CK, retimed on CKD
+  // quantise q: one comparator at zero, or the upper one at +threshold_v and the lower one at -threshold_v
+  // The upper decision wins when offsets cross the two thresholds over.
+  function automatic int quantise(input real sample);
+    if (levels == 2)
+      return (sample + comp_vos_v >= 0.0) ? 1 : -1;
+    if (sample + comp_vos_v >= threshold_v)
+      return 1;
+    return (sample + lower_vos_v >= -threshold_v) ? 0 : -1;
+  endfunction
+
+  // decide v[n]: comparators at CK, retimed on CKD
   task decide(input int n);
-    int code, word;
-    bit v;
+    int code, word, level;
 
     if (open_loop) begin
       code = $fscanf(drive_file, "%d", word);
-      if (code != 1 || (word != 0 && word != 1))
-        $fatal(1, "ERROR: %s holds no bit %0d", drive_path, n);
-      v = word;
+      if (code != 1 || (levels == 2 && word != 0 && word != 1) || (levels == 3 && (word < -1 || word > 1)))
+        $fatal(1, "ERROR: %s holds no level %0d", drive_path, n);
+      level = (levels == 2) ? 2 * word - 1 : word;
     end else if (n == 0) begin
       // the first CKD edge retimes the decision made on the reset state
-      v = (comp_vos_v >= 0.0);
+      level = quantise(0.0);
     end else if (late) begin
-      v = (feedback[n + 3] > 0.0);
+      level = $rtoi(feedback[n + 3]);
     end else begin
-      v = (q + comp_vos_v >= 0.0);
+      level = quantise(q);
     end
-    feedback[n + 4] = v ? 1.0 : -1.0;
+    feedback[n + 4] = level;
     decided = n + 1;
-    bs = v;
-    $fwrite(bit_file, "%0d\n", v);
+    bs = (level > 0);
+    bz = (level == 0);
+    if (levels == 2)
+      $fwrite(bit_file, "%0d\n", bs);
+    else
+      $fwrite(bit_file, "%0d %0d\n", bs, bz);
   endtask
 
   // step one segment of cycle n
@@ -781,6 +796,18 @@ module orpine_model #(
       phase_rad = 0.0;
     if (amplitude_v != 0.0 && frequency_hz <= 0.0)
       $fatal(1, "ERROR: a sine input needs +frequency=<Hz>");
+    if (!$value$plusargs("levels=%d", levels))
+      levels = 2;
+    if (levels != 2 && levels != 3)
+      $fatal(1, "ERROR: +levels must be 2 or 3");
+    if (!$value$plusargs("threshold=%f", threshold_v))
+      threshold_v = 0.0;
+    if (!$value$plusargs("lower_offset=%f", lower_vos_v))
+      lower_vos_v = 0.0;
+    if (levels == 3 && !(threshold_v > 0.0))
+      $fatal(1, "ERROR: three levels need +threshold=<V> above zero");
+    if (levels == 2 && (threshold_v != 0.0 || lower_vos_v != 0.0))
+      $fatal(1, "ERROR: +threshold and +lower_offset belong to three levels");
     if (!$value$plusargs("seed=%d", value))
       value = 1;
     seed = value;
@@ -800,6 +827,7 @@ module orpine_model #(
       vos1_v = 0.0;
       vos2_v = 0.0;
       comp_vos_v = 0.0;
+      lower_vos_v = 0.0;
       noise_v2_hz = 0.0;
     end
     late = (t_sample_s + comp_delay_s > t_retime_s);
@@ -835,6 +863,8 @@ module orpine_model #(
     $display("orpine_model: %0d cycles, %0d segments a period in %0d kinds", cycles, segments, kinds);
     if (ideal)
       $display("orpine_model: ideal loop");
+    if (levels == 3)
+      $display("orpine_model: three levels, thresholds at +-%.6f V", threshold_v);
     if (open_loop)
       $display("orpine_model: bits driven from %s", drive_path);
 
@@ -846,6 +876,7 @@ module orpine_model #(
     q = 0.0;
     vg2 = 0.0;
     bs = 1'b1;
+    bz = 1'b0;
 
     // Attached to the sequencer, release is the rise of rls just after a clk edge, and each
     // later cycle starts at a clk edge. The cycle's bit is driven on bs when it is decided.

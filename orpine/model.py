@@ -147,15 +147,15 @@ def build(folder):
     return target
 
 
-def read_bits(path, cycles):
-    """Bits of a bit file as +1 and -1, exactly `cycles` of them."""
+def read_bits(path, cycles, levels=2):
+    """Levels of a bit file as +1 and -1, or -1, 0 and +1, exactly `cycles` of them."""
     try:
-        bits = sndr.read_bits(path)
+        bits = sndr.read_bits(path) if levels == 2 else sndr.read_levels(path)
     except sndr.SndrError as error:
         raise ModelError(f"bit file: {error}") from None
     if len(bits) != cycles:
-        raise ModelError(f"{Path(path).name} holds {len(bits)} lines, not {cycles} bits")
-    return np.where(bits == 1, 1.0, -1.0)
+        raise ModelError(f"{Path(path).name} holds {len(bits)} lines, not {cycles} levels")
+    return np.where(bits == 1, 1.0, -1.0) if levels == 2 else bits.astype(float)
 
 
 def read_q(path, cycles):
@@ -180,7 +180,7 @@ def read_q(path, cycles):
     return q
 
 
-def simulate(vvp, parameter_file, folder, name, cycles, options):
+def simulate(vvp, parameter_file, folder, name, cycles, options, levels=2):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if int(cycles) < 1:
@@ -199,15 +199,29 @@ def simulate(vvp, parameter_file, folder, name, cycles, options):
         raise ModelError(f"{name}: {errors[0]} (log in {log_file})")
     if done.returncode != 0:
         raise ModelError(f"{name}: vvp exited with {done.returncode} (log in {log_file})")
-    return read_bits(bit_file, int(cycles))
+    return read_bits(bit_file, int(cycles), levels)
+
+
+def level_options(levels, threshold_v, lower_offset_v):
+    if levels == 2:
+        if threshold_v is not None or lower_offset_v:
+            raise ModelError("a threshold and a lower comparator belong to three levels")
+        return []
+    if levels != 3:
+        raise ModelError(f"the quantiser has 2 or 3 levels, not {levels}")
+    if threshold_v is None or not threshold_v > 0:
+        raise ModelError("three levels need a threshold above zero")
+    return ["+levels=3", f"+threshold={float(threshold_v):.17g}", f"+lower_offset={float(lower_offset_v):.17g}"]
 
 
 def run(vvp, parameter_file, folder, cycles, *, dc_v=None, amplitude_v=None, frequency_hz=None,
-        phase_rad=0.0, seed=1, ideal=False, substeps=DEFAULT_SUBSTEPS, name="record"):
-    """Closed-loop bitstream from release, +1 or -1 for each cycle."""
+        phase_rad=0.0, seed=1, ideal=False, substeps=DEFAULT_SUBSTEPS, name="record",
+        levels=2, threshold_v=None, lower_offset_v=0.0):
+    """Closed-loop output from release, +1 or -1 for each cycle, or -1, 0 and +1 in three levels."""
     if dc_v is None and amplitude_v is None:
         raise ModelError("give dc_v, amplitude_v or both")
-    options = [f"+seed={int(seed)}", f"+substeps={int(substeps)}"]
+    options = [f"+seed={int(seed)}", f"+substeps={int(substeps)}",
+               *level_options(levels, threshold_v, lower_offset_v)]
     if dc_v is not None:
         options.append(f"+dc={float(dc_v):.17g}")
     if amplitude_v is not None:
@@ -217,7 +231,7 @@ def run(vvp, parameter_file, folder, cycles, *, dc_v=None, amplitude_v=None, fre
                     f"+phase={float(phase_rad):.17g}"]
     if ideal:
         options.append("+ideal")
-    return simulate(vvp, parameter_file, folder, name, cycles, options)
+    return simulate(vvp, parameter_file, folder, name, cycles, options, levels)
 
 
 def run_open_loop(vvp, parameter_file, folder, bits, *, ideal=False, substeps=DEFAULT_SUBSTEPS,
@@ -258,3 +272,14 @@ def loop_impulse(vvp, parameter_file, folder, *, ideal=False, substeps=DEFAULT_S
     scale = (coefficients.T / (coefficients.R_IN * coefficients.C1)
              * coefficients.T / (coefficients.R2_PLAN * coefficients.C2))
     return -step[FLIPPED_CYCLE + 1:FLIPPED_CYCLE + count + 1] / (scale * vref)
+
+
+def half_step(vvp, parameter_file, folder, *, substeps=DEFAULT_SUBSTEPS, count=8):
+    """Half of one DAC level referred to q at the sampling instant, differential volts."""
+    # The ideal loop's l[n] against n + 1 gives the volts of q a unit of l counts.
+    l = loop_impulse(vvp, parameter_file, folder, ideal=True, substeps=substeps, count=count)
+    target = np.arange(2, count + 2)
+    vref = read_parameters(parameter_file)["vref_v"]
+    scale = (coefficients.T / (coefficients.R_IN * coefficients.C1)
+             * coefficients.T / (coefficients.R2_PLAN * coefficients.C2))
+    return 0.5 * float(l @ target / (target @ target)) * scale * vref

@@ -71,6 +71,23 @@ def read_bits(path):
     return bits
 
 
+def read_levels(path):
+    """Three-level record of BS and BZ pairs as -1, 0 and +1"""
+    path = Path(path)
+    if not path.is_file():
+        raise SndrError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise SndrError(f"{path.name} is empty")
+    decoded = {"1 0": 1, "0 1": 0, "0 0": -1}
+    values = np.empty(len(lines), dtype=np.int8)
+    for number, line in enumerate(lines, 1):
+        if line not in decoded:
+            raise SndrError(f"{path.name} line {number}: {line!r} is not a level (BS BZ of 1 0, 0 1 or 0 0)")
+        values[number - 1] = decoded[line]
+    return values
+
+
 def checked(samples, what):
     values = np.asarray(samples)
     if values.dtype.kind not in "biuf":
@@ -83,9 +100,15 @@ def checked(samples, what):
     return values
 
 
-def levels(bits):
+def levels(bits, count=2):
     values = checked(bits, "bits")
     found = set(np.unique(values).tolist())
+    if count == 3:
+        if found <= {-1.0, 0.0, 1.0}:
+            return values
+        raise SndrError(f"three-level samples must be -1, 0 or +1, found {sorted(found)[:5]}")
+    if count != 2:
+        raise SndrError(f"a record has 2 or 3 levels, not {count}")
     if found <= {0.0, 1.0}:
         return 2 * values - 1
     if found <= {-1.0, 1.0}:
@@ -107,12 +130,12 @@ def sndr_of_samples(samples, tone_hz=TONE_HZ, band_hz=BAND_HZ):
     return float(10 * np.log10(signal / noise))
 
 
-def sndr_db(bits, tone_hz=TONE_HZ, band_hz=BAND_HZ):
-    return sndr_of_samples(levels(bits), tone_hz, band_hz)
+def sndr_db(bits, tone_hz=TONE_HZ, band_hz=BAND_HZ, count=2):
+    return sndr_of_samples(levels(bits, count), tone_hz, band_hz)
 
 
-def spectrum(bits):
-    values = levels(bits)
+def spectrum(bits, count=2):
+    values = levels(bits, count)
 
     # Scale so that a full-scale coherent sine peaks at 0 dBFS
     magnitude = np.sqrt(power(values)) / (WINDOW.sum() / 2)
@@ -124,11 +147,14 @@ def spectrum(bits):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m orpine.sndr BITS_FILE", file=sys.stderr)
+    if len(arguments) not in (1, 2) or (len(arguments) == 2 and arguments[0] != "--three"):
+        print("usage: python3 -m orpine.sndr [--three] BITS_FILE", file=sys.stderr)
         return 2
     try:
-        value = sndr_db(read_bits(arguments[0]))
+        if len(arguments) == 2:
+            value = sndr_db(read_levels(arguments[1]), count=3)
+        else:
+            value = sndr_db(read_bits(arguments[0]))
     except SndrError as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 sys.path.insert(0, str(ROOT))
-from orpine import coefficients, measure, model  # noqa: E402
+from orpine import coefficients, measure, model, sndr  # noqa: E402
 
 TARGET = np.arange(2, 10)                    # l[n] = n + 1 of NTF (1 - z^-1)^2
 
@@ -80,6 +80,53 @@ def test_dc_mean(vvp, folder, ideal):
     mean = bits[512:].mean()
     print(f"{'ideal' if ideal else 'nominal'} loop at +0.5 V: mean {mean:.5f}")
     assert abs(mean / 0.5 - 1) < 0.003
+
+
+def test_half_step_is_half_a_level(vvp, folder):
+    # The ideal loop's q for one level at the sampling instant is (n + 1) scale vref
+    nominal = parameter_file(folder, "nominal")
+    half = model.half_step(vvp, nominal, folder)
+    scale = (coefficients.T / (coefficients.R_IN * coefficients.C1)
+             * coefficients.T / (coefficients.R2_PLAN * coefficients.C2))
+    print(f"half a level at q: {half * 1e3:.3f} mV, plan {0.5 * scale * 1e3:.3f} mV")
+    assert abs(half / (0.5 * scale) - 1) < 0.05
+
+
+@pytest.mark.parametrize("ideal", [True, False])
+def test_three_level_dc_mean(vvp, folder, ideal):
+    nominal = parameter_file(folder, "nominal")
+    half = model.half_step(vvp, nominal, folder)
+    levels = model.run(vvp, nominal, folder, 1536, dc_v=0.3, ideal=ideal, levels=3, threshold_v=half,
+                       name=f"three_dc_{ideal}")
+    mean = levels[512:].mean()
+    counts = {level: int(np.count_nonzero(levels[512:] == level)) for level in (-1, 0, 1)}
+    print(f"{'ideal' if ideal else 'nominal'} loop, three levels at +0.3 V: mean {mean:.5f}, counts {counts}")
+    assert set(np.unique(levels)) <= {-1.0, 0.0, 1.0}
+    assert counts[0] > 256 and counts[1] > 64
+    assert abs(mean / 0.3 - 1) < 0.005
+
+
+def test_three_levels_beat_two(vvp, folder):
+    # One tone record of the ideal loop each way, as in scripts/ntf_bound.py about 8 dB apart
+    nominal = parameter_file(folder, "nominal")
+    half = model.half_step(vvp, nominal, folder)
+    readings = {}
+    for levels in (2, 3):
+        record = model.run(vvp, nominal, folder, 512 + sndr.RECORD, amplitude_v=0.5, frequency_hz=sndr.TONE_HZ,
+                           ideal=True, levels=levels, threshold_v=half if levels == 3 else None,
+                           name=f"tone_{levels}")
+        readings[levels] = sndr.sndr_db(record[512:], count=levels)
+    print(f"ideal loop: {readings[2]:.2f} dB with one bit, {readings[3]:.2f} dB with three levels")
+    assert readings[3] > readings[2] + 5
+
+
+def test_three_levels_need_a_threshold(vvp, folder):
+    nominal = parameter_file(folder, "nominal")
+    for options in ({"levels": 3}, {"levels": 3, "threshold_v": 0.0}, {"levels": 4, "threshold_v": 0.05},
+                    {"threshold_v": 0.05}, {"lower_offset_v": 0.01}):
+        with pytest.raises(model.ModelError) as error:
+            model.run(vvp, nominal, folder, 10, dc_v=0.0, name="refused", **options)
+        print(f"{options}: {error.value}")
 
 
 def test_source_resistance_divides_input(vvp, folder):

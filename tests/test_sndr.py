@@ -121,6 +121,49 @@ def test_dithered_bitstream():
     assert reading == pytest.approx(expected, abs=TOLERANCE_DB)
 
 
+def dithered_levels(seed):
+    # Draw the level next to x with probability |x| and 0 otherwise, a white error of variance |x| - x^2
+    generator = np.random.default_rng(seed)
+    x = sine(AMPLITUDE, 23)
+    return np.where(generator.random(sndr.RECORD) < np.abs(x), np.sign(x), 0.0)
+
+
+def test_dithered_three_levels(tmp_path):
+    variance = 2 * AMPLITUDE / math.pi - AMPLITUDE ** 2 / 2
+    expected = 10 * math.log10(AMPLITUDE ** 2 * sndr.RECORD / (4 * len(sndr.NOISE_BINS) * variance))
+    readings = [sndr.sndr_db(dithered_levels(seed), count=3) for seed in range(DITHER_SEEDS)]
+    reading = mean_db(readings)
+    print(f"dithered levels: expected {expected:.3f} dB, mean {reading:.3f} dB over {DITHER_SEEDS} seeds")
+    assert reading == pytest.approx(expected, abs=TOLERANCE_DB)
+
+    # Write BS and BZ and read the levels back
+    levels = dithered_levels(0)
+    pairs = {1.0: "1 0", 0.0: "0 1", -1.0: "0 0"}
+    path = write_lines(tmp_path / "levels.txt", [pairs[level] for level in levels])
+    assert np.array_equal(sndr.read_levels(path), levels)
+    with pytest.raises(sndr.SndrError):
+        sndr.sndr_db(levels)
+
+
+@pytest.mark.parametrize("fourth", [2.0, 0.5, -2.0])
+def test_fourth_level_fails(fourth):
+    levels = dithered_levels(0)
+    levels[700] = fourth
+    with pytest.raises(sndr.SndrError) as error:
+        sndr.sndr_db(levels, count=3)
+    print(f"level {fourth}: {error.value}")
+
+
+@pytest.mark.parametrize("line", ["1 1", "1", "0 2", "1  0", "-1 0", ""])
+def test_fourth_state_in_file_fails(line, tmp_path):
+    lines = ["1 0", "0 1", "0 0"] * 5
+    lines[7] = line
+    path = write_lines(tmp_path / "levels.txt", lines)
+    with pytest.raises(sndr.SndrError) as error:
+        sndr.read_levels(path)
+    print(f"line {line!r}: {error.value}")
+
+
 def test_tone_override():
     record = sine(AMPLITUDE, 37) + sine(AMPLITUDE * 1e-3, 74)
     reading = sndr.sndr_of_samples(record, tone_hz=37 * sndr.BIN_HZ)
