@@ -111,6 +111,12 @@ model_sweep: all
 	signoff sim signoff/orpine_sigma.toml model --corner tt
 	python3 scripts/model_sweep.py build/signoff/orpine_sigma.sim.model/spec/model/tt/model.par
 
+# three-level quantiser in the model, outside CI: threshold, comparator offsets and RC spread on
+# the plan's nominal figures; PAR=model.par of a model bench run and THRESHOLD_MV=value hold a corner
+.PHONY: three_level
+three_level:
+	python3 scripts/three_level.py $(PAR) $(if $(THRESHOLD_MV),--threshold-mv $(THRESHOLD_MV)) --jobs 4
+
 # datasheet plots from the recorded runs (model_sweep, int1_loop and mod at tt); RUN names them
 plots:
 	python3 scripts/plots.py --run "$(RUN)"

@@ -676,3 +676,55 @@ Planted circuit fault for the model
    brings OTA2's GBW from 74 to 14 MHz at tt and the loss to 1.02, 2.44 and 1.50 dB at tt,
    ss_cold and ff_hot (``signoff sim`` of ``model`` on a patched copy of the working tree,
    2026-12-24, model).
+
+Three-level mode
+----------------
+
+The figures here are from the model (``make three_level``, ``scripts/three_level.py``, 8 tone
+records at -6 dBFS each, 2026-12-25). The nominal runs use the plan's typical block figures
+(``model.nominal_parameters``); the corner runs use the ``model.par`` files that the ``model``
+bench wrote at tt, ss_cold and ff_hot in the clean-clone CI run of 42fb719. No three-level
+circuit exists yet, so none of these figures is from transistors.
+
+Threshold of the three-level quantiser
+   Half a DAC level referred to q at the sampling instant, fitted from the ideal loop's impulse
+   against l[n] = n + 1, is 78.44 mV at tt with a 1.0 V reference span (the derivation's own
+   scale gives 75.82 mV). With the plan's nominal figures the one-bit loop gives 69.90 dB and
+   the three-level loop 77.69 dB at that threshold (78.84 dB for its ideal loop). The threshold
+   is not critical near its best value: 0.9 and 1.1 times it give 76.42 and 76.95 dB, 0.8 and
+   1.2 times 75.83 and 76.15 dB.
+
+Comparator offsets at today's spread
+   With the present comparator's 3-sigma offset (58.5 mV, ``comp_offset`` at tt) on both
+   comparators, the loop gives 72.57 dB when the offsets push the thresholds together and
+   73.37 dB when they push them apart; offsets of the same sign cost nothing (77.82 dB), since
+   the loop shapes a common shift like any quantiser error. A spread that moves the two
+   thresholds apart or together is the one that costs, so each comparator of the mode needs a
+   3-sigma offset near 15 mV or less.
+
+Threshold against the corners
+   q for one DAC level moves with the loop's RC products, which the wcs and bcs passives
+   corners shift: half a level at q is 59.47 mV at ss_cold and 106.60 mV at ff_hot against
+   78.44 mV at tt. A threshold taken from the references as a fixed fraction of the span does
+   not follow this. Held at 78.44 mV the loop gives 74.62 dB at ss_cold (missing the mode's
+   76 dB) and 77.64 dB at ff_hot. Held at 70 mV it gives 77.38, 76.21 and 76.67 dB at tt,
+   ss_cold and ff_hot, and at 62 mV 76.55, 76.46 and 76.13 dB. Even a threshold that follows
+   ss_cold's own half level exactly gives only 76.23 dB there, because the slower loop shapes
+   less, as in the one-bit mode (68.73 dB at ss_cold against 70.04 at tt). So a fixed fraction
+   of the span near 0.07 meets 76 dB at every corner by a few tenths of a dB before any
+   comparator offset, and the mode's margin at ss_cold depends on low comparator offsets or on
+   a threshold, or loop capacitors, that follow the RC products.
+
+Whole-circuit cost of the mode
+   The mode's blocks stay in every whole-circuit run, mode 0 included, and a time point costs
+   in proportion to MOS and rppd instances. The macro now holds 307 MOS and 138 rppd (count of
+   the netlists at 42fb719). A first estimate for the mode, before its cells are designed, is a
+   second comparator with a threshold pair on both (about 35 MOS), four more flip-flops for the
+   zero bits (108 MOS at 27 each), a third state in each tap switch (about 16) and the shifters
+   for MODE and BZ (about 12), some 170 MOS, which would raise the CPU of each run by roughly
+   a third. The clean-clone CI run of 42fb719 took 106 minutes on eight cores with 14 runs in
+   two waves, so three more runs, a third wave, would not fit under CI's 120 minutes. signoff's
+   ``-j`` takes more workers than cores (checked with ``signoff sim ... seq_bench -j 32``), which
+   would let 17 runs share the cores in one wave, but the total CPU would still exceed the
+   limit unless each run becomes cheaper: a leaner flip-flop for both delay lines and fewer rppd
+   pieces in the bias generator are the first candidates.
