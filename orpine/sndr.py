@@ -56,36 +56,29 @@ def bins(tone_hz=TONE_HZ, band_hz=BAND_HZ):
 SIGNAL_BINS, NOISE_BINS = bins()
 
 
-def read_bits(path):
+def read_record(path, decoded, what):
+    """One value a line, each line one of the keys of decoded"""
     path = Path(path)
     if not path.is_file():
         raise SndrError(f"{path} is missing")
     lines = path.read_text(errors="replace").splitlines()
     if not lines:
         raise SndrError(f"{path.name} is empty")
-    bits = np.empty(len(lines), dtype=np.int8)
+    values = np.empty(len(lines), dtype=np.int8)
     for number, line in enumerate(lines, 1):
-        if line not in ("0", "1"):
-            raise SndrError(f"{path.name} line {number}: {line!r} is not a bit")
-        bits[number - 1] = line == "1"
-    return bits
+        if line not in decoded:
+            raise SndrError(f"{path.name} line {number}: {line!r} is not {what}")
+        values[number - 1] = decoded[line]
+    return values
+
+
+def read_bits(path):
+    return read_record(path, {"0": 0, "1": 1}, "a bit")
 
 
 def read_levels(path):
     """Three-level record of BS and BZ pairs as -1, 0 and +1"""
-    path = Path(path)
-    if not path.is_file():
-        raise SndrError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise SndrError(f"{path.name} is empty")
-    decoded = {"1 0": 1, "0 1": 0, "0 0": -1}
-    values = np.empty(len(lines), dtype=np.int8)
-    for number, line in enumerate(lines, 1):
-        if line not in decoded:
-            raise SndrError(f"{path.name} line {number}: {line!r} is not a level (BS BZ of 1 0, 0 1 or 0 0)")
-        values[number - 1] = decoded[line]
-    return values
+    return read_record(path, {"1 0": 1, "0 1": 0, "0 0": -1}, "a level (BS BZ of 1 0, 0 1 or 0 0)")
 
 
 def checked(samples, what):
