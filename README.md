@@ -180,8 +180,9 @@ or in `signoff/pending`: `make long` (the overload and DVDD-loss rows,
 `long/orpine_sigma_long.toml`, five whole-circuit runs of 14 to 42 minutes), `make crossings
 RUN="..."` (block benches at the crossing corners, `doc/crossings.rst`) and `make dc_sweep` (the whole
 circuit at tt from -1 to +1 FS, `doc/dc_sweep.rst`), `make model_sweep` (the model at tt: DC
-transfer from -1 to +1 FS and a spectrum of eight records, recorded in the datasheet) and
-`make plots RUN="..."` (the datasheet's plots from those runs, which needs matplotlib).
+transfer from -1 to +1 FS and a spectrum of eight records, recorded in the datasheet),
+`make three_level` (the model with a three-level quantiser: threshold, comparator offsets and RC
+spread, recorded in `doc/design_notes.rst`, Three-level mode) and `make plots RUN="..."` (the datasheet's plots from those runs, which needs matplotlib).
 
 ## Layout of the project
 
