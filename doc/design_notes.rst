@@ -713,7 +713,11 @@ Threshold against the corners
    less, as in the one-bit mode (68.73 dB at ss_cold against 70.04 at tt). So a fixed fraction
    of the span near 0.07 meets 76 dB at every corner by a few tenths of a dB before any
    comparator offset, and the mode's margin at ss_cold depends on low comparator offsets or on
-   a threshold, or loop capacitors, that follow the RC products.
+   a threshold, or loop capacitors, that follow the RC products. From the corners' own R_in and
+   C1 in the same ``model.par`` files, 1/(R C) is 0.835 of tt's at ss_cold and 1.218 at
+   ff_hot, so half a level at q moves about as the 1.5th power of 1/(R C). A threshold that
+   follows one power (a reference current through rppd onto cap_cmim for a fixed time, say)
+   would sit at 65.5 and 95.5 mV, within 10 % of the two corners' half levels.
 
 Whole-circuit cost of the mode
    The mode's blocks stay in every whole-circuit run, mode 0 included, and a time point costs
