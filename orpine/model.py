@@ -32,6 +32,10 @@ NAMES = (
 R2 = 1.2544e6
 COMP_R_EFF = (1.447e6, 7.162e6, 6.921e6, 3.656e6)
 
+# q on one side for a 1 V step on one side, in the units of the coefficient derivation
+LOOP_SCALE = (coefficients.T / (coefficients.R_IN * coefficients.C1)
+              * coefficients.T / (coefficients.R2_PLAN * coefficients.C2))
+
 # open-loop impulse: the bit of this cycle is flipped in an alternating pattern
 FLIPPED_CYCLE = 10
 
@@ -269,9 +273,7 @@ def loop_impulse(vvp, parameter_file, folder, *, ideal=False, substeps=DEFAULT_S
     # The derivation counts q on one side for a 1 V step on one side. A unit step of d puts
     # vref/2 on each side and q here is differential, so the two factors of 2 cancel.
     vref = read_parameters(parameter_file)["vref_v"]
-    scale = (coefficients.T / (coefficients.R_IN * coefficients.C1)
-             * coefficients.T / (coefficients.R2_PLAN * coefficients.C2))
-    return -step[FLIPPED_CYCLE + 1:FLIPPED_CYCLE + count + 1] / (scale * vref)
+    return -step[FLIPPED_CYCLE + 1:FLIPPED_CYCLE + count + 1] / (LOOP_SCALE * vref)
 
 
 def half_step(vvp, parameter_file, folder, *, substeps=DEFAULT_SUBSTEPS, count=8):
@@ -280,6 +282,4 @@ def half_step(vvp, parameter_file, folder, *, substeps=DEFAULT_SUBSTEPS, count=8
     l = loop_impulse(vvp, parameter_file, folder, ideal=True, substeps=substeps, count=count)
     target = np.arange(2, count + 2)
     vref = read_parameters(parameter_file)["vref_v"]
-    scale = (coefficients.T / (coefficients.R_IN * coefficients.C1)
-             * coefficients.T / (coefficients.R2_PLAN * coefficients.C2))
-    return 0.5 * float(l @ target / (target @ target)) * scale * vref
+    return 0.5 * float(l @ target / (target @ target)) * LOOP_SCALE * vref
